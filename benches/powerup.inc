@@ -1,0 +1,44 @@
+* empref power-up rig: supply ramp, logic rail, 1 MHz clock, controller in d_cosim behind the
+* kit's standard cells on vlogic, 10 pF on V_REF
+.include $ROOT/cells/ota.spice
+.include $ROOT/cells/refloop.spice
+.include $ROOT/cells/empref.spice
+
+* supplies through their source resistance
+* conditions, read back by the measures
+vramp ramp_us_value 0 {ramp_us}
+vsupval vdd_value 0 {vdd}
+vsup vsupply 0 pwl(0 0 {ramp_us*1u} {vdd})
+rsup vsupply vdd 10
+vlog vlogic_src 0 {vlogic}
+rlog vlogic_src vlogic 10
+vgnd vss 0 0
+
+* reset and clock, driven through 1 kOhm into the logic rail's buffers
+vrst rst_src 0 pwl(0 0 1u 0 1.02u {vlogic})
+rrst rst_src rst_in 1k
+vclk clk_src 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk_in 1k
+xbrst rst_buf rst_in vlogic vss sg13g2_buf_1
+xbclk clk_buf clk_in vlogic vss sg13g2_buf_1
+xbcmp cmp_buf cmp vlogic vss sg13g2_buf_1
+xbok ok_buf ok vlogic vss sg13g2_buf_1
+
+* controller: inputs and outputs are one vector each, listed MSB first
+abin [cmp_buf ok_buf rst_buf clk_buf] [dcmp dok drst dclk] tologic
+.model tologic adc_bridge in_low={0.45*vlogic} in_high={0.55*vlogic}
+actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0] empref_ctrl
+.model empref_ctrl d_cosim simulation="$ROOT/build/ctrl/empref_ctrl_cosim.so"
+about [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0] [ready ctl_eq ctl_hold ctl_cal ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
+xbt4 trim4 ctl_t4 vlogic vss sg13g2_buf_1
+xbt3 trim3 ctl_t3 vlogic vss sg13g2_buf_1
+xbt2 trim2 ctl_t2 vlogic vss sg13g2_buf_1
+xbt1 trim1 ctl_t1 vlogic vss sg13g2_buf_1
+xbt0 trim0 ctl_t0 vlogic vss sg13g2_buf_1
+xbcal cal ctl_cal vlogic vss sg13g2_buf_1
+xbhold hold ctl_hold vlogic vss sg13g2_buf_1
+xbeq eq ctl_eq vlogic vss sg13g2_buf_1
+
+xdut vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 cal hold eq cmp ok empref
+cload vref 0 10p

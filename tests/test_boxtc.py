@@ -1,0 +1,94 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import boxtc  # noqa: E402
+
+TOOL = Path(__file__).resolve().parents[1] / "tools" / "boxtc.py"
+TEMPS = [-40 + 5 * step for step in range(34)]
+
+
+def write(tmp_path, temps, volts, name="tc.txt"):
+    path = tmp_path / name
+    path.write_text("".join(f" {t:.6e}  {v:.12e}\n" for t, v in zip(temps, volts)))
+    return path
+
+
+def run(path):
+    return subprocess.run([sys.executable, str(TOOL), str(path)], capture_output=True, text=True)
+
+
+# V = 1.2 - 1e-6 (T - 42.5)^2 on a 5 C grid: the top is at 40 and 45 C (1.2 - 6.25e-6), the
+# bottom at both ends (1.2 - 6.80625e-3), so the box is 6.8e-3 V high, centred at
+# 1.196593750 V, and TC = 6.8e-3 / (1.19659375 * 165) * 1e6 = 34.4412 ppm/C.
+PARABOLA_TC = 34.4412
+
+
+def parabola(curvature):
+    return [1.2 - curvature * (t - 42.5) ** 2 for t in TEMPS]
+
+
+def test_parabola_known_answer(tmp_path):
+    result = run(write(tmp_path, TEMPS, parabola(1e-6)))
+    assert result.returncode == 0
+    assert result.stdout.strip().startswith("tc_ppm = ")
+    assert float(result.stdout.split("=")[1]) == pytest.approx(PARABOLA_TC, rel=1e-4)
+
+
+def test_factor_of_two_is_seen():
+    tc = boxtc.box_tc(TEMPS, parabola(2e-6))
+    # box 13.6 mV centred at 1.19318750 V: 69.0790 ppm/C
+    assert tc == pytest.approx(13.6e-3 / (1.1931875 * 165) * 1e6, rel=1e-4)
+    assert tc > 1.9 * PARABOLA_TC
+
+
+def test_swapped_sign_is_positive_and_distinct():
+    volts = [1.2 + 1e-6 * (t - 42.5) ** 2 for t in TEMPS]
+    tc = boxtc.box_tc(TEMPS, volts)
+    # box 6.8 mV centred at 1.20340625 V: 34.2463 ppm/C
+    assert tc == pytest.approx(6.8e-3 / (1.20340625 * 165) * 1e6, rel=1e-4)
+    assert tc != pytest.approx(PARABOLA_TC, rel=1e-4)
+
+
+@pytest.mark.parametrize("slope", [+20e-6, -20e-6])
+def test_extremes_in_both_orders(slope):
+    # 20 uV/C over 165 C is 3.3 mV around 1.2 V: 3.3e-3 / (1.2 * 165) * 1e6 = 16.6667 ppm/C
+    volts = [1.2 + slope * (t - 42.5) for t in TEMPS]
+    assert boxtc.box_tc(TEMPS, volts) == pytest.approx(16.6667, rel=1e-4)
+
+
+def test_unequal_extremes_reversed_sweep():
+    volts = parabola(1e-6)
+    assert boxtc.box_tc(TEMPS[::-1], volts[::-1]) == pytest.approx(PARABOLA_TC, rel=1e-4)
+
+
+@pytest.mark.parametrize("cut", [slice(1, None), slice(None, -1)])
+def test_truncated_sweep_fails(tmp_path, cut):
+    result = run(write(tmp_path, TEMPS[cut], parabola(1e-6)[cut]))
+    assert result.returncode != 0
+    assert "sweep covers" in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    result = run(tmp_path / "absent.txt")
+    assert result.returncode != 0
+    assert "tc_ppm" not in result.stdout
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write(tmp_path, TEMPS, parabola(1e-6))
+    lines = path.read_text().splitlines()
+    lines[7] = " 5.000000e+00  1.19x9e+00"
+    path.write_text("\n".join(lines) + "\n")
+    result = run(path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "tc.txt"
+    path.write_text("".join(f"{t} {v} {v}\n" for t, v in zip(TEMPS, parabola(1e-6))))
+    assert run(path).returncode != 0
