@@ -36,8 +36,17 @@ signoff: ctrl
 
 test: pytest signoff
 
+# npn13G2 beta against temperature at hbt typ, wcs and bcs, then the curvature fit
+BETAFIT_CORNERS := typ wcs bcs
 betafit:
-	$(MAKE) -f tools/betafit.mk
+	for corner in $(BETAFIT_CORNERS); do \
+		mkdir -p build/betafit/$$corner && \
+		sed -e "s|/opt/pdk|$${PDK_ROOT:-/opt/pdk}|" -e "s|hbt_typ|hbt_$$corner|" tools/betafit.sp > build/betafit/$$corner/beta.sp && \
+		(cd build/betafit/$$corner && $(NGSPICE) -b beta.sp > beta.log 2>&1) || exit 1; \
+	done
+	$(PYTHON) tools/betafit.py --typ build/betafit/typ/beta.txt --wcs build/betafit/wcs/beta.txt \
+		--bcs build/betafit/bcs/beta.txt > build/betafit/betafit.txt
+	cat build/betafit/betafit.txt
 
 clean:
 	rm -rf build

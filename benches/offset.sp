@@ -2,36 +2,4 @@
 .param ramp_us=10
 * statistical models: each run is one sample
 .lib cornerMOShv.lib mos_tt_mismatch
-.include $ROOT/benches/powerup.inc
-
-.control
-let ramp = @vramp[dc] * 1u
-let tstop = ramp + 200u
-tran 20n $&tstop
-let half = @vlog[dc] / 2
-let vin = v(xdut.xloop.inp) - v(xdut.xloop.inn)
-
-* before: closed loop at mid code, just before hold is raised
-meas tran t_hold when v(hold)=$&half rise=1
-let pre_from = t_hold - 3u
-let pre_to = t_hold - 0.5u
-meas tran vin_pre avg vin from=$&pre_from to=$&pre_to
-let precal_mv = vin_pre * 1e3
-echo precal_mv = $&precal_mv
-
-* after: closed loop at the calibrated code
-let post_from = tstop - 6u
-let post_to = tstop - 1u
-meas tran vin_post avg vin from=$&post_from to=$&post_to
-let cal_abs_mv = abs(vin_post) * 1e3
-echo cal_abs_mv = $&cal_abs_mv
-meas tran vref_v find v(vref) at=$&post_to
-
-* the least V_REF once cal falls and the loop closes again
-meas tran t_close when v(cal)=$&half fall=1
-meas tran vref_close_min_v min v(vref) from=$&t_close to=$&tstop
-
-let code = (v(trim4) lt $&half) * 16 + (v(trim3) gt $&half) * 8 + (v(trim2) gt $&half) * 4
-let code = code + (v(trim1) gt $&half) * 2 + (v(trim0) gt $&half)
-meas tran trim_code find code at=$&post_to
-.endc
+.include $ROOT/benches/calrun.inc

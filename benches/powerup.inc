@@ -14,13 +14,17 @@ vlog vlogic_src 0 {vlogic}
 rlog vlogic_src vlogic 10
 vgnd vss 0 0
 
-* reset and clock, driven through 1 kOhm into the logic rail's buffers
+* reset and clock through 1 kOhm; reset enters by a buffer on the logic rail
 vrst rst_src 0 pwl(0 0 1u 0 1.02u {vlogic})
 rrst rst_src rst_in 1k
-vclk clk_src 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
-rclk clk_src clk_in 1k
 xbrst rst_buf rst_in vlogic vss sg13g2_buf_1
-xbclk clk_buf clk_in vlogic vss sg13g2_buf_1
+
+* The clock reaches the controller straight from its source, with a pin's load. A
+* transistor-level buffer on it triples the run time, and it sits between no analog block and
+* the logic.
+vclk clk_src 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk_buf 1k
+cclk clk_buf 0 5f
 xbcmp cmp_buf cmp vlogic vss sg13g2_buf_1
 xbok ok_buf ok vlogic vss sg13g2_buf_1
 

@@ -1,12 +1,14 @@
 * empref start-up: supply ramp, calibration, settling, supply current and HBT stress
 .param ramp_us=10
 .include $ROOT/benches/powerup.inc
+.save v(vref) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup)
+.save v(xdut.xloop.a) v(xdut.xloop.xcore.e8) v(xdut.xloop.xcurv.cc) v(xdut.xloop.xcurv.cd) v(xdut.xloop.xbias.qc)
 
 .control
 let ramp = @vramp[dc] * 1u
 let supply = @vsupval[dc]
 let tstop = ramp + 240u
-tran 20n $&tstop
+tran 500n $&tstop
 
 * t_start counts from the programmed ramp reaching 3.0 V, since the pin itself may never get there
 let t0 = ramp * 3.0 / supply
@@ -38,19 +40,17 @@ meas tran idd_avg avg i(vsup) from=$&tidle to=$&tlast
 let idd_ua = -idd_avg * 1e6
 echo idd_ua = $&idd_ua
 
-meas tran vce_a max v(xdut.xloop.a)
-meas tran vce_e8 max v(xdut.xloop.xcore.e8)
-meas tran vce_cc max v(xdut.xloop.xcurv.cc)
-meas tran vce_cd max v(xdut.xloop.xcurv.cd)
-let vce_max_v = vecmax(vce_a)
-if vce_e8 > vce_max_v
-  let vce_max_v = vce_e8
-end
-if vce_cc > vce_max_v
-  let vce_max_v = vce_cc
-end
-if vce_cd > vce_max_v
-  let vce_max_v = vce_cd
+* every HBT's emitter is on vss, so its collector voltage is its VCE
+let vce_max_v = 0
+foreach collector xdut.xloop.a xdut.xloop.xcore.e8 xdut.xloop.xcurv.cc xdut.xloop.xcurv.cd xdut.xloop.xbias.qc
+  let vce_node = vecmax(v($collector))
+  if vce_node > vce_max_v
+    let vce_max_v = vce_node
+  end
 end
 echo vce_max_v = $&vce_max_v
+
+let code = (v(trim4) lt $&half) * 16 + (v(trim3) gt $&half) * 8 + (v(trim2) gt $&half) * 4
+let code = code + (v(trim1) gt $&half) * 2 + (v(trim0) gt $&half)
+meas tran trim_code find code at=$&tlast
 .endc

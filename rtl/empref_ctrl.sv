@@ -15,9 +15,11 @@ module empref_ctrl (
   output logic       ready
 );
 
-  localparam int SETTLE_CYCLES  = 16;
+  // The loop settles from power-up in about 30 us, and V_REF under ihold in about 10 us;
+  // a trial taken earlier sees V_REF's drift through Cc as offset.
+  localparam int SETTLE_CYCLES  = 40;
   localparam int HOLD_CYCLES    = 4;
-  localparam int OPEN_CYCLES    = 8;
+  localparam int OPEN_CYCLES    = 24;
   localparam int TRIAL_CYCLES   = 6;
   localparam int CLOSE_CYCLES   = 8;
   localparam int RELEASE_CYCLES = 32;
@@ -45,7 +47,7 @@ module empref_ctrl (
   end
 
   state_t     state, state_next;
-  logic [4:0] count, count_next;
+  logic [5:0] count, count_next;
   logic [2:0] bit_index, bit_next;
   logic [4:0] code, code_next;
   logic [4:0] lines;
@@ -57,7 +59,7 @@ module empref_ctrl (
   // next state
   always_comb begin
     state_next = state;
-    count_next = count - 5'd1;
+    count_next = count - 6'd1;
     bit_next   = bit_index;
     code_next  = code;
 
@@ -66,23 +68,23 @@ module empref_ctrl (
         count_next = count;
         if (start_sync[1]) begin
           state_next = SETTLE;
-          count_next = 5'(SETTLE_CYCLES - 1);
+          count_next = 6'(SETTLE_CYCLES - 1);
         end
       end
 
       SETTLE: if (count == 0) begin
         state_next = HOLDING;
-        count_next = 5'(HOLD_CYCLES - 1);
+        count_next = 6'(HOLD_CYCLES - 1);
       end
 
       HOLDING: if (count == 0) begin
         state_next = OPENING;
-        count_next = 5'(OPEN_CYCLES - 1);
+        count_next = 6'(OPEN_CYCLES - 1);
       end
 
       OPENING: if (count == 0) begin
         state_next = TRIAL;
-        count_next = 5'(TRIAL_CYCLES - 1);
+        count_next = 6'(TRIAL_CYCLES - 1);
         bit_next   = 3'd4;
         code_next  = 5'b10000;
       end
@@ -93,17 +95,17 @@ module empref_ctrl (
           code_next[bit_index] = 1'b0;
         if (bit_index == 3'd0) begin
           state_next = CLOSING;
-          count_next = 5'(CLOSE_CYCLES - 1);
+          count_next = 6'(CLOSE_CYCLES - 1);
         end else begin
           bit_next              = bit_index - 3'd1;
           code_next[bit_next]   = 1'b1;
-          count_next            = 5'(TRIAL_CYCLES - 1);
+          count_next            = 6'(TRIAL_CYCLES - 1);
         end
       end
 
       CLOSING: if (count == 0) begin
         state_next = RELEASING;
-        count_next = 5'(RELEASE_CYCLES - 1);
+        count_next = 6'(RELEASE_CYCLES - 1);
       end
 
       RELEASING: if (count == 0) begin
@@ -133,7 +135,7 @@ module empref_ctrl (
       lines     <= code_next ^ 5'b10000;
       hold      <= state_next inside {HOLDING, OPENING, TRIAL, CLOSING};
       cal       <= state_next inside {OPENING, TRIAL};
-      eq        <= state_next == TRIAL && count_next == 5'(TRIAL_CYCLES - 1);
+      eq        <= state_next == TRIAL && count_next == 6'(TRIAL_CYCLES - 1);
       ready     <= state_next == DONE;
     end
   end

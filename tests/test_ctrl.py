@@ -27,6 +27,6 @@ def test_ok_cycle_with_clock_stopped():
     assert values["t4_stopped"] < 0.1
     # ok is back but nothing runs until the clock does
     assert values["ready_back"] < 0.1
-    # the clock resumes at 200 us: a new search, hold raised again, ready about 100 cycles later
-    assert 200e-6 < values["hold_again"] < 230e-6
-    assert 280e-6 < values["ready_again"] < 320e-6
+    # the clock resumes at 230 us: a new search, hold raised again, ready about 140 cycles later
+    assert 270e-6 < values["hold_again"] < 280e-6
+    assert 365e-6 < values["ready_again"] < 380e-6

@@ -1,11 +1,10 @@
 * controller alone in d_cosim: ok cycled while the clock is stopped
-* clock runs to 130 us (search done, ready), stops until 200 us; ok falls at 150 us and
-* returns at 160 us; the clock resumes at 200 us and a new search must run
-vclk clk_src 0 pwl(0 0 130u 0 200u 0)
+* clock runs to 170 us (search done, ready), stops until 230 us; ok falls at 180 us and
+* returns at 190 us; the clock resumes at 230 us and a new search must run
 vclkrun clk_run 0 pulse(0 1.2 0.5u 5n 5n 495n 1u)
-bclk clk 0 v = (time < 130u || time > 200u) ? v(clk_run) : 0
+bclk clk 0 v = (time < 170u || time > 230u) ? v(clk_run) : 0
 vrst rst 0 pwl(0 0 1u 0 1.01u 1.2)
-vok ok 0 pwl(0 0 3u 0 3.01u 1.2 150u 1.2 150.01u 0 160u 0 160.01u 1.2)
+vok ok 0 pwl(0 0 3u 0 3.01u 1.2 180u 1.2 180.01u 0 190u 0 190.01u 1.2)
 vcmp cmp 0 0
 abin [cmp ok rst clk] [dcmp dok drst dclk] tologic
 .model tologic adc_bridge in_low=0.5 in_high=0.7
@@ -18,11 +17,11 @@ rhold hold 0 1meg
 rcal cal 0 1meg
 rt4 t4 0 1meg
 .control
-tran 0.1u 320u
-meas tran ready_first find v(ready) at=129u
-meas tran ready_stopped find v(ready) at=155u
-meas tran ready_back find v(ready) at=199u
-meas tran t4_stopped find v(t4) at=155u
+tran 0.1u 420u
+meas tran ready_first find v(ready) at=169u
+meas tran ready_stopped find v(ready) at=185u
+meas tran ready_back find v(ready) at=229u
+meas tran t4_stopped find v(t4) at=185u
 meas tran hold_again when v(hold)=0.6 rise=2
 meas tran ready_again when v(ready)=0.6 rise=2
 .endc

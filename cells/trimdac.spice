@@ -1,0 +1,59 @@
+* Offset trim DAC, binary unit sinks from I_Z steered onto the OTA load
+
+.subckt trimdac vdd vss nz d1 d2 t4 t3 t2 t1 t0 half
+
+* complements
+xinv4p t4b t4 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum, static logic
+xinv4n t4b t4 vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum, static logic
+xinv3p t3b t3 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
+xinv3n t3b t3 vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
+xinv2p t2b t2 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
+xinv2n t2b t2 vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
+xinv1p t1b t1 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
+xinv1n t1b t1 vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
+xinv0p t0b t0 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
+xinv0n t0b t0 vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
+xinvhp halfb half vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
+xinvhn halfb half vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
+
+* local unit reference
+* The units copy a 12-finger diode of their own length. Mirrored straight from the l=4u rail
+* across a 1:47 size ratio, they drifted by 1.4 times from -40 to 125 C.
+xstack1 turn nz stack1 vss sg13_hv_nmos w=2u l=4u ; four rail units in series take I_Z / 4
+xstack2 stack1 nz stack2 vss sg13_hv_nmos w=2u l=4u ; stack
+xstack3 stack2 nz stack3 vss sg13_hv_nmos w=2u l=4u ; stack
+xstack4 stack3 nz vss vss sg13_hv_nmos w=2u l=4u ; stack
+xturnd turn turn vdd vdd sg13_hv_pmos w=2u l=4u ; 1:1 turn-round
+xturnm unit turn vdd vdd sg13_hv_pmos w=2u l=4u ; 1:1 turn-round
+xunitd unit unit vss vss sg13_hv_nmos w=6u l=40u ng=12 ; 12 unit fingers, I_Z / 48 each
+
+* unit sinks, one finger is I_Z / 48, gm1 x 0.5 mV, so one code step is 1 mV
+xunit4 u4 unit vss vss sg13_hv_nmos w=8u l=40u ng=16 ; 16 units
+xunit3 u3 unit vss vss sg13_hv_nmos w=4u l=40u ng=8 ; 8 units
+xunit2 u2 unit vss vss sg13_hv_nmos w=2u l=40u ng=4 ; 4 units
+xunit1 u1 unit vss vss sg13_hv_nmos w=1u l=40u ng=2 ; 2 units
+xunit0 u0 unit vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; 1 unit
+xunitf uf unit vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; 1 unit, fixed
+xunith uh unit vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; 1 unit, half step
+
+* steering, a unit on d1 raises the output
+* The MSB line is active low, so t4 low puts its 16 units on d1.
+xsw4a d1 t4b u4 vss sg13_hv_nmos w=1u l=0.45u ; small, drops microvolts
+xsw4b d2 t4 u4 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xsw3a d1 t3 u3 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xsw3b d2 t3b u3 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xsw2a d1 t2 u2 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xsw2b d2 t2b u2 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xsw1a d1 t1 u1 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xsw1b d2 t1b u1 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xsw0a d1 t0 u0 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xsw0b d2 t0b u0 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+
+* fixed unit on d2 centres the code range on c = 16
+xswf d2 vdd uf vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a, always on
+
+* half step on d2 during cal, dumped to vdd otherwise so the unit never leaves saturation
+xswha d2 half uh vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xswhb vdd halfb uh vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+
+.ends trimdac

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements
+and the plan. They worked concrete cases through it by hand and reported faults that they could
+show. A second review of the plan added two more cases (S1 and S2). The table keeps each case,
+its severity, what the design does about it, and the test or run that covers it. A row marked
+pending names a part that is not built yet, and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - F1
+     - A single PTAT-fed base current with its linear part taken back by R1 leaves 13 to 21 mV
+       of slope at the hbt corners, because they scale the base current by 1.8 and 0.54.
+     - breaks tc_corners
+     - Qd, a twin of Qc on the flat current I_Z, sources its base current into t with the
+       opposite sign, and r is fitted for zero slope at 27 C at every hbt corner (r = 3.0 at
+       typ, wcs and bcs).
+     - row tc_corners; ``make betafit`` at hbt typ, wcs and bcs, recorded in doc/betafit.md
+   * - F2
+     - The flat point is near 1.04 V and the curvature term lowers it, so a gain of 1.10
+       leaves V_REF under 1.188 V.
+     - breaks vref_typ
+     - R3 was set last, with the curvature term in place, for 1.200 V.
+     - rows vref_typ and vref_corners (bench startup)
+   * - F3
+     - Keep-or-clear always ends on the code below the null, so the residual lies anywhere in
+       [0, 1) mV.
+     - breaks offset_cal
+     - A half-step unit in the trim DAC, on during cal only, moves each comparison to a
+       mid-step, so the search rounds to within 0.5 mV.
+     - row offset_cal (bench offset, 20 samples); logic-bench cases either side of each
+       threshold pending with the controller's own bench
+   * - F4
+     - With out cut from vref, stage 2 trips at its whole current, about five times its
+       closed-loop current, and out1 moves by about 50 mV (0.1 to 0.4 mV input-referred, the
+       same sign in every sample).
+     - margin of offset_cal
+     - isink, a twin of ihold, loads out while cal is high.
+     - bench calnom: the residual after calibration without mismatch, own row cal_nominal
+   * - F5
+     - After a railed decision out1 must travel about 0.45 V at 7 nA, which takes 3.6 to 9 us
+       at 0.5 to 0.2 mV of overdrive, so four cycles a bit widen the residual.
+     - breaks offset_cal
+     - eq shorts out1 to the load's diode node in the first cycle of each trial, and each bit
+       has six cycles.
+     - bench cmpdecide at slow_cold, own row cmp_decide
+   * - F6
+     - When cal falls, Cc moves from a railed out back onto out1 while s_out closes, driving
+       the stage-2 gate far off and pulling V_REF towards its zero state.
+     - risk to startup, vref and offset rows
+     - Cc and Rz hang from vref beyond s_out, and during cal their first-stage plate sits on
+       the load's diode node, so the closing step shares only out's own charge.
+     - bench offset prints V_REF's least value after cal falls in each of 20 samples (both
+       polarities of the last decision occur), own row cal_close
+   * - F7
+     - The trim step is a current against a weak-inversion gm1, so a part calibrated at 27 C
+       drifts with temperature by a share of its correction, which no locked row sees.
+     - risk to the product's TC
+     - The tail is PTAT and the DAC units come from I_Z against a PTAT gm1 ... (see trimdac)
+     - bench trimstep at -40, 27 and 125 C, own row trim_step; TC of calibrated mismatch
+       samples pending with the corners
+   * - F8
+     - At slow_cold the supply pin never crosses 3.0 V through its source resistance; on the
+       1 ms ramp calibration can end before 3.0 V; the sequence is about 100 cycles.
+     - breaks startup and startup_slow_ramp
+     - t_start counts from the source's programmed ramp reaching 3.0 V to the later of ready
+       and V_REF's last entry into its 0.5% band, and is 0 where both come first.
+     - rows startup and startup_slow_ramp (bench startup); the offset run on the 1 ms ramp at
+       fast_hot is pending
+   * - F9
+     - At slow_cold stage 2 keeps only about 0.57 uA beyond the core, so gm2 and the phase
+       margin fall.
+     - margin of pm
+     - Stage 2's load is at least the core's current plus 1.5 uA at every corner.
+     - row pm at slow_cold (bench loop)
+   * - S1
+     - With the clock stopped in ready, a vdd cycle drops and restores ok with no clock edge,
+       so a two-flop synchroniser keeps its ones, ready stays high and no search runs at the
+       next power-up.
+     - breaks the offset null at every power-up
+     - ok low clears the controller asynchronously, as rst_n does, and its release passes
+       through two flops.
+     - tests/test_ctrl.py cycles ok with the clock stopped; the case joins the controller's
+       own logic bench, pending
+   * - S2
+     - Cancelling the whole 1.7 mV bow takes a curvature term of about -24 mV, which moves by
+       -19 and +11 mV at hbt wcs and bcs and uses up the 2% V_REF window.
+     - breaks vref_corners
+     - M is sized to cancel half the bow. The term is -2.4 mV at typ and moves by -1.8 and
+       +1.1 mV at hbt wcs and bcs (betafit), and the V_REF corner budget below holds it.
+     - row vref_corners; ``make betafit``
