@@ -4,7 +4,7 @@ NGSPICE ?= ngspice
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl sim test pytest signoff betafit clean
+.PHONY: all ctrl sim test pytest signoff betafit offset-slow-ramp clean
 
 all: ctrl
 
@@ -23,7 +23,7 @@ build/ctrl/empref_ctrl_cosim.so: rtl/empref_ctrl.sv rtl/empref_ctrl_cosim.sv
 sim: ctrl
 	signoff sim signoff/empref.toml startup --corner tt
 
-pytest:
+pytest: ctrl
 	$(PYTHON) -m pytest -q tests
 
 signoff: ctrl
@@ -47,6 +47,12 @@ betafit:
 	$(PYTHON) tools/betafit.py --typ build/betafit/typ/beta.txt --wcs build/betafit/wcs/beta.txt \
 		--bcs build/betafit/bcs/beta.txt > build/betafit/betafit.txt
 	cat build/betafit/betafit.txt
+
+# calibration on the 1 ms supply ramp at fast_hot, 20 mismatch samples; too long for CI,
+# its result is recorded in doc/calibration.md
+offset-slow-ramp: ctrl
+	mkdir -p build/records
+	signoff sim signoff/empref.toml offset --corner fast_hot --at ramp_us=1000 | tee build/records/offset_slow_ramp.txt
 
 clean:
 	rm -rf build

@@ -5,22 +5,10 @@
 .include $ROOT/cells/ota.spice
 .include $ROOT/cells/calsw.spice
 
-.option method=gear reltol=1e-4
 .param search=1 trip=0
 
-* supply
-vsup supply 0 {vdd}
-rsup supply vdd 10
-
-* bias rails from ideal currents into the reference devices, I_P as absolute T
-bpb pb 0 i=250n*(temper+273.15)/300.15
-xrefpb pb pb vdd vdd sg13_hv_pmos w=2u l=4u
-ipz pz 0 250n
-xrefpz pz pz vdd vdd sg13_hv_pmos w=2u l=4u
-bnp vdd np i=250n*(temper+273.15)/300.15
-xrefnp np np 0 0 sg13_hv_nmos w=2u l=4u
-inz vdd nz 250n
-xrefnz nz nz 0 0 sg13_hv_nmos w=2u l=4u
+* supply and bias rails
+.include $ROOT/benches/rails.inc
 
 * controls through 1k with 10 ns edges: hold throughout, cal from 2 us, mid code
 * cal is low at first so that the bias held on the OTA's and calsw's own caps is sampled.

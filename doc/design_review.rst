@@ -45,6 +45,7 @@ pending names a part that is not built yet, and stands in signoff/pending.
      - margin of offset_cal
      - isink, a twin of ihold, loads out while cal is high.
      - bench calnom: the residual after calibration without mismatch, own row cal_nominal
+       (0.043 mV at tt)
    * - F5
      - After a railed decision out1 must travel about 0.45 V at 7 nA, which takes 3.6 to 9 us
        at 0.5 to 0.2 mV of overdrive, so four cycles a bit widen the residual.
@@ -64,7 +65,9 @@ pending names a part that is not built yet, and stands in signoff/pending.
      - The trim step is a current against a weak-inversion gm1, so a part calibrated at 27 C
        drifts with temperature by a share of its correction, which no locked row sees.
      - risk to the product's TC
-     - The tail is PTAT and the DAC units come from I_Z against a PTAT gm1 ... (see trimdac)
+     - The tail is PTAT, so the weak-inversion gm1 is flat, and the DAC units come from I_Z
+       through a local unit reference at the units' own length, so the step is flat too
+       (1.008 to 1.045 mV over temperature and corners).
      - bench trimstep at -40, 27 and 125 C, own row trim_step; TC of calibrated mismatch
        samples pending with the corners
    * - F8
@@ -72,9 +75,10 @@ pending names a part that is not built yet, and stands in signoff/pending.
        1 ms ramp calibration can end before 3.0 V; the sequence is about 100 cycles.
      - breaks startup and startup_slow_ramp
      - t_start counts from the source's programmed ramp reaching 3.0 V to the later of ready
-       and V_REF's last entry into its 0.5% band, and is 0 where both come first.
-     - rows startup and startup_slow_ramp (bench startup); the offset run on the 1 ms ramp at
-       fast_hot is pending
+       and V_REF's last entry into its 0.5% band, and is 0 where both come first. The sequence
+       is now 142 cycles from ok (see the controller's page).
+     - rows startup and startup_slow_ramp (bench startup); ``make offset-slow-ramp`` runs the
+       offset bench on the 1 ms ramp at fast_hot, recorded in doc/calibration.md
    * - F9
      - At slow_cold stage 2 keeps only about 0.57 uA beyond the core, so gm2 and the phase
        margin fall.
@@ -88,8 +92,9 @@ pending names a part that is not built yet, and stands in signoff/pending.
      - breaks the offset null at every power-up
      - ok low clears the controller asynchronously, as rst_n does, and its release passes
        through two flops.
-     - tests/test_ctrl.py cycles ok with the clock stopped; the case joins the controller's
-       own logic bench, pending
+     - bench ctrl cycles ok with the clock stopped in d_cosim, own row ok_cycle, and
+       tests/test_ctrl.py reads the same run; the case joins the controller's logic bench,
+       pending
    * - S2
      - Cancelling the whole 1.7 mV bow takes a curvature term of about -24 mV, which moves by
        -19 and +11 mV at hbt wcs and bcs and uses up the 2% V_REF window.
@@ -97,3 +102,34 @@ pending names a part that is not built yet, and stands in signoff/pending.
      - M is sized to cancel half the bow. The term is -2.4 mV at typ and moves by -1.8 and
        +1.1 mV at hbt wcs and bcs (betafit), and the V_REF corner budget below holds it.
      - row vref_corners; ``make betafit``
+
+V_REF corner budget
+-------------------
+
+The second review's case S2 asked for a budget on V_REF across the corners, against the 2%
+window (1.176 to 1.224 V) of row vref_corners. Calibration leaves V_REF at the core's own value
+plus the residual offset times the loop's gain from offset to V_REF, 16.5 mV per mV (one trim
+step moves V_REF from 1.1842 to 1.2008 V, bench psrr's operating point at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - spread of V_REF
+     - source
+   * - core and curvature term at hbt wcs and bcs
+     - +7.5 / -6.0 mV
+     - block testbench of core and curv, ideal amplifier, 27 C
+   * - of which the curvature term
+     - -1.8 / +1.1 mV
+     - ``make betafit``
+   * - residual after calibration, 0.5 mV rounding and 0.2 mV more
+     - +-11.6 mV
+     - gain above
+   * - total
+     - +19.1 / -17.6 mV
+     - against +-24 mV
+
+After calibration without mismatch, V_REF lies between 1.2018 and 1.2068 V over the three
+corners (bench startup, schematic). Mismatch is not part of row vref_corners; its 11.2 mV sigma
+from the HBT areas (bench offset, tt) is the stretch row vref_sigma.

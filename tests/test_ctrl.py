@@ -15,7 +15,7 @@ def measures(deck):
         pytest.fail(f"{LIBRARY} is not built: run make ctrl")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=ROOT / "tests", timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = dict(re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", result.stdout))
+    found = dict(re.findall(r"(?m)^(\w+)\s*=\s+(\S+)", result.stdout))
     return {name: float(value) for name, value in found.items()}
 
 
@@ -30,3 +30,5 @@ def test_ok_cycle_with_clock_stopped():
     # the clock resumes at 230 us: a new search, hold raised again, ready about 140 cycles later
     assert 270e-6 < values["hold_again"] < 280e-6
     assert 365e-6 < values["ready_again"] < 380e-6
+    # the deck's own count, which the sign-off row ok_cycle reads
+    assert values["ok_cycle_failures"] == 0

@@ -24,5 +24,21 @@ meas tran ready_back find v(ready) at=229u
 meas tran t4_stopped find v(t4) at=185u
 meas tran hold_again when v(hold)=0.6 rise=2
 meas tran ready_again when v(ready)=0.6 rise=2
+
+* the same conditions as tests/test_ctrl.py, counted for the sign-off row ok_cycle
+let failures = 0
+if ready_first < 1.1
+  let failures = failures + 1
+end
+if ready_stopped > 0.1 | t4_stopped > 0.1 | ready_back > 0.1
+  let failures = failures + 1
+end
+if hold_again < 270e-6 | hold_again > 280e-6
+  let failures = failures + 1
+end
+if ready_again < 365e-6 | ready_again > 380e-6
+  let failures = failures + 1
+end
+echo ok_cycle_failures = $&failures
 .endc
 .end

@@ -34,3 +34,34 @@ block testbenches at the typical corner unless the entry says otherwise.
 - **The VBE/rz loop of the bias rang.** 19 peaks followed a 0.2 V supply step. 0.6 pF on qc
   sets its dominant pole, and it now settles with one peak.
 - **lsup's first cut was inverted.** Its buffer read setb. It reads set now.
+
+## OTA, trim DAC and calibration switches
+
+- **Trim step drifted from 0.86 to 1.22 mV over temperature.** The DAC units were mirrored
+  straight from the nz rail (l=4u) into l=40u devices, and that ratio drifts with temperature. A
+  local unit reference at the units' own length (a stack of four nz devices, a PMOS turn-round and
+  a 12-finger diode) fixed it: 1.01 to 1.04 mV.
+- **The comparator oscillated in cal and flipped 0.2 mV decisions.** Out's rail-to-rail swing
+  kicked pb and pz through the stage-2 source's gate-drain capacitance, which moved the tail and
+  ihold. The stage-2 source gates and the isink gates are now held on local caps while cal is
+  high, so the kick never reaches the shared rails.
+- **Out stalled near 2.3 V and decisions took 4.1 us.** With 1 pF hold caps the kicks onto the
+  held gates cut stage 2's net current. 3.7 pF hold caps and a smaller stage-2 NMOS fixed it.
+- **Systematic offset of -0.18 mV.** The first stage-2 NMOS (2u/2u) left out1 96 mV above the
+  diode node. It is now 2.5u/1u.
+
+## Whole circuit
+
+- **The first trial picked code 15 for a part whose null is at 16.** With 8 cycles of open, V_REF
+  was still settling under ihold when the trials began, and its drift reached the diode node
+  through Cc as about 0.5 mV of offset (bench calnom, tt: residual 0.95 mV). The loop also needed
+  about 30 us from power-up, so the offset read before calibration was not settled. Settle is now
+  40 cycles and open 24; the residual is 0.043 mV.
+- **The temperature sweep failed at slow_cold and fast_hot.** The operating point found from
+  scratch at -40 C did not converge there. The sweep now runs out from 27 C in both directions.
+- **The power-up benches took three times as long as needed.** A transistor-level buffer on the
+  1 MHz clock forced small time steps at every edge. The clock now enters the controller from its
+  source resistance, and the 1 ms ramp run takes about 3 minutes.
+- **The controller started at code 0 in d_cosim.** Verilator starts with cleared flops and sees
+  no falling edge of a reset that is low from the start, so the code register never took its
+  reset value of 16. The register now holds the trim lines, whose reset value is all zero.

@@ -1,0 +1,118 @@
+# empref
+
+empref is a 1.2 V bandgap reference hard IP on IHP SG13G2 for an automotive sensor-interface
+chip. It runs from 3.0 to 3.6 V over -40 to 125 C on about 9 uA, and it nulls its own amplifier
+offset at every power-up. Its curvature is compensated exponentially: the base current of an
+npn13G2 fed a PTAT current goes into the core's output resistor, with a flat-fed twin that takes
+the term's slope back out, so the hbt corners change only its size. A SystemVerilog controller
+runs the offset search from a 1 MHz clock on a 1.2 V logic rail, through level shifters.
+
+Everything here is transistor level in ngspice, from hand-written SPICE subcircuits in `cells/`,
+with the controller compiled by Verilator into ngspice's d_cosim. Nothing is drawn yet, so every
+figure below comes from the schematic.
+
+## Block diagram
+
+```
+ vdd ──┬──────────┬───────────────────────┬────────────────┬──────────────┐
+       │ bias     │ ota                   │ curv           │ startup      │
+       │ pb pz    │  ota_pair + trimdac   │  Qc on 2 I_P   │  kicks bias  │
+       │ np nz    │  (5 bit, half step)   │  Qd on 2 I_Z   │  and V_REF,  │
+       │ rails    │  stage 2, Cc+Rz->vref │  base currents │  ok          │
+       │          │     out ──[s_out]──┐  │  x41 in, x61   │              │
+       │          │  inp,inn <─[s_in]──┼──│  out of t      │              │
+       │ ihold ───┼────[s_hold]────────┴── vref ── R0 ── t ─┬─ R2a ── a ── Q1 (4 units) ∥ R3a
+       │ isink <──┼── out while cal      (10 pF)           └─ R2b ── b ── R1 ── Q8 (32) ∥ R3b
+ vss ──┴── calsw holds s_in, s_out, s_hold, isink
+ lsup x8: trim[4:0] cal hold eq (vlogic -> vdd)     lsdn x2: out -> cmp, ok (vdd -> vlogic)
+ empref_ctrl (SystemVerilog, vlogic, 1 MHz clk, rst_n): offset search at power-up, holds the code
+```
+
+| cell | what it is |
+|---|---|
+| core | Kuijk core: Q1 of 4 npn13G2 units, Q8 of 32, each its own instance; R0, R1, R2, R3 in rppd |
+| curv | Qc and Qd at the same density; the sink and source mirrors of their base currents (gains 41 and 61 from `make betafit`) |
+| ota_pair | sg13_hv PMOS input pair, 20 um2 a device, with dummies |
+| trimdac | binary unit sinks from I_Z on the OTA load, 1 mV steps from -16 to +15 mV, and a half step during cal |
+| ota | two-stage Miller OTA holding ota_pair and trimdac; Cc and Rz hang from vref |
+| calsw | input, output and hold switches, ihold and its twin isink |
+| bias | beta multiplier for I_P (PTAT) and a VBE/R share for I_Z (flat), four gate rails |
+| startup | run latch, bias and V_REF kicks, and ok once the bias runs and vdd is high enough |
+| lsup, lsdn | level shifters between the logic rail and vdd |
+| refloop, empref | the levels above: the reference loop, and the whole IP's analog part |
+
+The controller's pins and sequence are in `doc/controller.md`, the design review's table is in
+`doc/design_review.rst`, the curvature fit in `doc/betafit.md`, and each design failure met so
+far in `doc/failures.md`.
+
+## Set-up
+
+Two commands do the whole job. Both build the controller from source first.
+
+```
+make sim    # one power-up at typical with calibration: V_REF, start-up time, supply current, code
+make test   # pytest, then signoff run on each configuration in signoff/, then signoff/pending
+```
+
+`make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first). It needs
+**signoff**, the project's sign-off tool, installed on the machine; signoff runs every bench at
+every corner and judges each row of the specification. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, which CI prints. Longer records are make targets: `make betafit` (the
+curvature fit at hbt typ, wcs and bcs, recorded in `doc/betafit.md`) and `make offset-slow-ramp`
+(calibration on the 1 ms ramp at fast_hot, recorded in `doc/calibration.md`).
+
+## Results
+
+From `signoff run signoff/empref.toml`, schematic netlists (every block as transistors, the
+controller in d_cosim behind the kit's standard cells). Corners: tt (3.3 V, 27 C), slow_cold (ss,
+3.0 V, -40 C, wcs passives and HBTs), fast_hot (ff, 3.6 V, 125 C, bcs). Where a row asks for
+extracted transistors, the schematic stands in until the layout exists, and the row stays pending
+for its extraction.
+
+| row | limit | value (worst) | status | run |
+|---|---|---|---|---|
+| tc_typ | <= 25 ppm/C | 4.40 ppm/C | met on schematic, extraction pending | tc, tt, schematic |
+| tc_corners | <= 40 ppm/C | 21.36 ppm/C | met on schematic, extraction pending | tc, slow_cold, schematic |
+| tc_typ_stretch | <= 10 ppm/C | 4.40 ppm/C | met (stretch) | tc, tt, schematic |
+| offset_cal | <= 1 mV | 0.705 mV | met | offset, tt, 20 samples, schematic with logic |
+| offset_precal | reported | 1.59 mV sigma | reported | offset, tt, 20 samples, schematic with logic |
+| vref_sigma | <= 4 mV | 11.2 mV | missed (stretch), listed | offset, tt, 20 samples, schematic with logic |
+| iq | <= 20 uA | 9.26 uA | met | startup, tt, schematic |
+| iq_corners | <= 20 uA | 12.59 uA | met | startup, fast_hot, schematic |
+| startup | <= 200 us | 140.5 us | met | startup, slow_cold, schematic with logic |
+| startup_slow_ramp | <= 200 us | 37.5 us | met | startup, slow_cold, ramp_us=1000, schematic with logic |
+| vref_typ | 1.188 to 1.212 V | 1.2039 V | met | startup, tt, schematic with logic |
+| vref_corners | 1.176 to 1.224 V | 1.2018 to 1.2068 V | met | startup, every corner, schematic with logic |
+| hbt_vce | <= 1.2 V | 1.044 V | met | startup, slow_cold process at 3.6 V, 125 C, schematic |
+| psrr | >= 45 dB | 65.98 dB | met on schematic, extraction pending | psrr, slow_cold, schematic |
+| pm | >= 55 deg | 86.6 deg | met on schematic, extraction pending | loop, fast_hot, schematic |
+| model_vref | <= 1 mV | not built | pending | model |
+| logic_bench | 0 cases | not built | pending | logic |
+| logic_reset | 0 outputs | not built | pending | logic |
+| flow_violations | 0 | not built | pending | flow |
+| slack_slow | >= 0 ns | not built | pending | flow |
+| slack_fast | >= 0 ns | not built | pending | flow |
+
+The project's own rows, from the design review:
+
+| row | limit | value (worst) | status | run |
+|---|---|---|---|---|
+| cal_nominal | <= 0.5 mV | 0.043 mV | met | calnom, tt, schematic with logic |
+| cal_close | >= 1.1 V | 1.134 V | met | offset, tt, 20 samples, schematic with logic |
+| cmp_decide | 1 | 1 | met | cmpdecide, every corner, schematic |
+| trim_step | 0.9 to 1.1 mV | 1.008 to 1.045 mV | met | trimstep, every corner at -40, 27 and 125 C, schematic |
+| ok_cycle | 0 cases | 0 | met | ctrl, the controller alone in d_cosim |
+
+In the 20 mismatch samples the search ends on codes 13 to 19, and the offset at the OTA's inputs
+goes from a spread of 1.59 mV sigma (worst 3.24 mV) before calibration to at most 0.705 mV after
+it (bench offset, tt).
+
+## Notes
+
+- The clock reaches the controller straight from its bench source through 1 kOhm. The
+  controller's outputs and the cmp, ok and rst_n inputs pass through the kit's sg13g2_buf_1 at
+  transistor level; a buffer on the clock as well tripled the run time.
+- The bias cell's npn13G2 collector sits at VBE plus a gate-source drop, 1.31 V at 27 C. The
+  stress row is stated at 3.6 V and 125 C, where it is 1.04 V at most; the kit's own flag is 1.6 V.
+- numpy, scipy and pytest come from PyPI in `.ci/run`; no other package is used.
