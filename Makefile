@@ -4,7 +4,7 @@ NGSPICE ?= ngspice
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl sim test pytest signoff betafit offset-slow-ramp clean
+.PHONY: all ctrl sim test pytest signoff betafit vref-budget offset-slow-ramp clean
 
 all: ctrl
 
@@ -47,6 +47,17 @@ betafit:
 	$(PYTHON) tools/betafit.py --typ build/betafit/typ/beta.txt --wcs build/betafit/wcs/beta.txt \
 		--bcs build/betafit/bcs/beta.txt > build/betafit/betafit.txt
 	cat build/betafit/betafit.txt
+
+# V_REF of the core and curvature term alone at hbt typ, wcs and bcs, 27 C: the HBT line of the
+# V_REF corner budget in doc/design_review.rst
+vref-budget:
+	for corner in $(BETAFIT_CORNERS); do \
+		mkdir -p build/vrefbudget/$$corner && \
+		sed -e "s|/opt/pdk|$${PDK_ROOT:-/opt/pdk}|" -e "s|hbt_typ|hbt_$$corner|" tools/vrefbudget.sp > build/vrefbudget/$$corner/vref.sp && \
+		(cd build/vrefbudget/$$corner && $(NGSPICE) -b vref.sp > vref.log 2>&1) || { cat build/vrefbudget/$$corner/vref.log; exit 1; }; \
+		grep -q "^vref_v = " build/vrefbudget/$$corner/vref.log || { cat build/vrefbudget/$$corner/vref.log; exit 1; }; \
+		printf "hbt_%s " $$corner; grep "^vref_v = " build/vrefbudget/$$corner/vref.log; \
+	done
 
 # calibration on the 1 ms supply ramp at fast_hot, 20 mismatch samples; too long for CI,
 # its result is recorded in doc/calibration.md

@@ -3,11 +3,11 @@
 
 * R0, vref to t
 xr0_0 vref r0_1 vss rppd w=0.5u l=147u ; 2 x 74.8 kOhm, a large R0 keeps the curvature current small
-xr0_1 r0_1 t vss rppd w=0.5u l=147u
+xr0_1 r0_1 t vss rppd w=0.5u l=147u ; second half of R0
 
 * R2a and R2b
 xr2a t a vss rppd w=0.5u l=112u ; 57 kOhm, R2 + 2 R0 = 8.5 R1 sets the PTAT share of V_REF
-xr2b t b vss rppd w=0.5u l=112u
+xr2b t b vss rppd w=0.5u l=112u ; twin of R2a
 
 * R1
 xr1 b e8 vss rppd w=0.5u l=82.06u ; 41.8 kOhm, 1.32 uA PTAT a branch, length trimmed for the flat V_REF with curv in place

@@ -9,7 +9,7 @@ xmnhold run runb hold vss sg13_hv_nmos w=0.5u l=0.5u ; small gate, so runb is no
 xmnweak hold vdd vss vss sg13_hv_nmos w=0.5u l=100u ; up to about 1 uA at 3.3 V, weaker than mprun in the kick
 xcrun run vss cap_cmim w=8u l=8u                 ; about 100 fF, keeps run near vss on a fast ramp
 xmprunb runb run vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum inverter
-xmnrunb runb run vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmnrunb runb run vss vss sg13_hv_nmos w=0.5u l=0.5u ; as xmprunb
 
 * bias kick
 xmpkick kick run vdd vdd sg13_hv_pmos w=1u l=1u   ; pulls kick up while run is low
@@ -31,12 +31,12 @@ xmnlevel low high vss vss sg13_hv_nmos w=0.5u l=16u ; trips near 0.7 V
 
 * ok = run and not low
 xmplowb lowb low vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum inverter
-xmnlowb lowb low vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmnlowb lowb low vss vss sg13_hv_nmos w=0.5u l=0.5u ; as xmplowb
 xmpnand1 okb run vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum NAND
-xmpnand2 okb lowb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xmnnand1 okb run nand vss sg13_hv_nmos w=0.5u l=0.5u
-xmnnand2 nand lowb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmpnand2 okb lowb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; as xmpnand1
+xmnnand1 okb run nand vss sg13_hv_nmos w=0.5u l=0.5u ; minimum, the NAND only drives xmpok and xmnok
+xmnnand2 nand lowb vss vss sg13_hv_nmos w=0.5u l=0.5u ; as xmnnand1
 xmpok ok okb vdd vdd sg13_hv_pmos w=1u l=0.5u      ; drives lsdn and the wire to it
-xmnok ok okb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmnok ok okb vss vss sg13_hv_nmos w=0.5u l=0.5u ; half of xmpok, whose holes are slower
 
 .ends startup

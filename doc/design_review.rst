@@ -119,7 +119,8 @@ step moves V_REF from 1.1842 to 1.2008 V, bench psrr's operating point at tt).
      - source
    * - core and curvature term at hbt wcs and bcs
      - +7.5 / -6.0 mV
-     - block testbench of core and curv, ideal amplifier, 27 C
+     - ``make vref-budget``: core and curv with an ideal amplifier, 27 C, MOS and passives
+       typical; 1.2002, 1.2077 and 1.1942 V at hbt typ, wcs and bcs
    * - of which the curvature term
      - -1.8 / +1.1 mV
      - ``make betafit``
@@ -131,5 +132,7 @@ step moves V_REF from 1.1842 to 1.2008 V, bench psrr's operating point at tt).
      - against +-24 mV
 
 After calibration without mismatch, V_REF lies between 1.2018 and 1.2068 V over the three
-corners (bench startup, schematic). Mismatch is not part of row vref_corners; its 11.2 mV sigma
-from the HBT areas (bench offset, tt) is the stretch row vref_sigma.
+corners (bench startup, schematic). Mismatch is not part of row vref_corners; the 11.2 mV sigma
+of V_REF after calibration (bench offset, tt, 20 samples) is the stretch row vref_sigma. The
+plan's estimate for the HBT area mismatch of the core alone is 13 mV at four Q1 units; no run has
+yet split the 11.2 mV between HBTs, resistors and the residual offset.

@@ -30,5 +30,15 @@ def test_ok_cycle_with_clock_stopped():
     # the clock resumes at 230 us: a new search, hold raised again, ready about 140 cycles later
     assert 270e-6 < values["hold_again"] < 280e-6
     assert 365e-6 < values["ready_again"] < 380e-6
-    # the deck's own count, which the sign-off row ok_cycle reads
-    assert values["ok_cycle_failures"] == 0
+
+def test_ok_cycle_count_follows_its_conditions():
+    # The deck counts its four conditions for bench ctrl. Here the count is rebuilt from the
+    # printed values, so a count that forgot or misread a condition is caught.
+    values = measures(ROOT / "tests" / "cases" / "ctrl_ok_cycle.sp")
+    expected = sum([
+        values["ready_first"] < 1.1,
+        values["ready_stopped"] > 0.1 or values["t4_stopped"] > 0.1 or values["ready_back"] > 0.1,
+        not 270e-6 <= values["hold_again"] <= 280e-6,
+        not 365e-6 <= values["ready_again"] <= 380e-6,
+    ])
+    assert values["ok_cycle_failures"] == expected

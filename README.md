@@ -59,8 +59,10 @@ make test   # pytest, then signoff run on each configuration in signoff/, then s
 every corner and judges each row of the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which CI prints. Longer records are make targets: `make betafit` (the
-curvature fit at hbt typ, wcs and bcs, recorded in `doc/betafit.md`) and `make offset-slow-ramp`
-(calibration on the 1 ms ramp at fast_hot, recorded in `doc/calibration.md`).
+curvature fit at hbt typ, wcs and bcs, recorded in `doc/betafit.md`), `make vref-budget` (V_REF
+of the core and curvature term at the hbt corners, in the V_REF corner budget of
+`doc/design_review.rst`) and `make offset-slow-ramp` (calibration on the 1 ms ramp at fast_hot,
+recorded in `doc/calibration.md`).
 
 ## Results
 
@@ -87,12 +89,12 @@ for its extraction.
 | hbt_vce | <= 1.2 V | 1.044 V | met | startup, slow_cold process at 3.6 V, 125 C, schematic |
 | psrr | >= 45 dB | 65.98 dB | met on schematic, extraction pending | psrr, slow_cold, schematic |
 | pm | >= 55 deg | 86.6 deg | met on schematic, extraction pending | loop, fast_hot, schematic |
-| model_vref | <= 1 mV | not built | pending | model |
-| logic_bench | 0 cases | not built | pending | logic |
-| logic_reset | 0 outputs | not built | pending | logic |
-| flow_violations | 0 | not built | pending | flow |
-| slack_slow | >= 0 ns | not built | pending | flow |
-| slack_fast | >= 0 ns | not built | pending | flow |
+| model_vref | <= 1 mV | not built | pending | model (not built), tt, Verilog-A model |
+| logic_bench | 0 cases | not built | pending | logic (not built), no analog corner, RTL |
+| logic_reset | 0 outputs | not built | pending | logic (not built), no analog corner, RTL |
+| flow_violations | 0 | not built | pending | flow (not built), slow and fast timing corners, routed netlist |
+| slack_slow | >= 0 ns | not built | pending | flow (not built), slow timing corner, routed netlist |
+| slack_fast | >= 0 ns | not built | pending | flow (not built), fast timing corner, routed netlist |
 
 The project's own rows, from the design review:
 
@@ -102,7 +104,7 @@ The project's own rows, from the design review:
 | cal_close | >= 1.1 V | 1.134 V | met | offset, tt, 20 samples, schematic with logic |
 | cmp_decide | 1 | 1 | met | cmpdecide, every corner, schematic |
 | trim_step | 0.9 to 1.1 mV | 1.008 to 1.045 mV | met | trimstep, every corner at -40, 27 and 125 C, schematic |
-| ok_cycle | 0 cases | 0 | met | ctrl, the controller alone in d_cosim |
+| ok_cycle | 0 cases | 0 | met | ctrl, no analog corner, RTL in d_cosim (tests/cases/ctrl_ok_cycle.sp) |
 
 In the 20 mismatch samples the search ends on codes 13 to 19, and the offset at the OTA's inputs
 goes from a spread of 1.59 mV sigma (worst 3.24 mV) before calibration to at most 0.705 mV after

@@ -19,7 +19,8 @@ block testbenches at the typical corner unless the entry says otherwise.
 - **hbt wcs and bcs TC above the 20 ppm/C aim.** The core and curvature term alone give 28.8
   and 22.2 ppm/C there, because the hbt corners scale IS by 0.74 and 1.26, which moves V_BE by
   a PTAT amount. The zero-slope term was kept, since the kit's statistical model draws IS and
-  IBEI independently. Still open for the corners.
+  IBEI independently. The whole circuit is still above the aim at slow_cold (21.36 ppm/C, bench
+  tc, schematic); row tc_corners, at most 40 ppm/C, is met.
 
 ## Bias and start-up
 
@@ -65,3 +66,11 @@ block testbenches at the typical corner unless the entry says otherwise.
 - **The controller started at code 0 in d_cosim.** Verilator starts with cleared flops and sees
   no falling edge of a reset that is low from the start, so the code register never took its
   reset value of 16. The register now holds the trim lines, whose reset value is all zero.
+
+## Stretch rows
+
+- **V_REF sigma after calibration is 11.2 mV against the 4 mV stretch (attempt 1 of 3).** Bench
+  offset, tt, 20 samples, schematic. The design has Q1 of four HBT units, for which the plan
+  estimated 13 mV from HBT area mismatch alone, and the trim leaves up to 0.5 mV of offset, which
+  the loop multiplies by 16.5 mV/mV. No change has been tried yet; larger Q1 and Q8 arrays and a
+  finer trim step are the candidates for the next attempts. Listed in signoff/pending.
