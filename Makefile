@@ -4,7 +4,7 @@ NGSPICE ?= ngspice
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl sim test pytest signoff betafit vref-budget offset-slow-ramp clean
+.PHONY: all ctrl layout extraction layout-png sim test pytest signoff betafit vref-budget offset-slow-ramp startup-long vref-sigma clean
 
 all: ctrl
 
@@ -19,14 +19,34 @@ build/ctrl/empref_ctrl_cosim.so: rtl/empref_ctrl.sv rtl/empref_ctrl_cosim.sv
 		|| { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/ctrl/vlnggen.log; exit 1; }
 
+# drawn core and OTA pair; the kit's PCells need KLayout with the kit's technology on its path
+KLAYOUT ?= klayout
+KLAYOUT_TECH = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout
+
+layout: build/gds/core.gds build/gds/ota_pair.gds
+
+build/gds/core.gds build/gds/ota_pair.gds &: tools/layout.py cells/core.spice
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r tools/layout.py
+
+# The core's extraction for the whole-circuit benches: Magic's netlist with its sub-fF coupling
+# capacitors moved to ground (tools/lumpcaps.py says why)
+extraction: build/extracted/core_lumped.spice
+
+build/extracted/core_lumped.spice: build/gds/core.gds tools/lumpcaps.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/lumpcaps.py build/extracted/core.spice $@
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r tools/layout_png.py
+
 # one power-up at typical, with calibration
-sim: ctrl
+sim: ctrl layout extraction
 	signoff sim signoff/empref.toml startup --corner tt
 
-pytest: ctrl
+pytest: ctrl layout extraction
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout extraction
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -61,9 +81,63 @@ vref-budget:
 
 # calibration on the 1 ms supply ramp at fast_hot, 20 mismatch samples; too long for CI,
 # its result is recorded in doc/calibration.md
-offset-slow-ramp: ctrl
+offset-slow-ramp: ctrl layout extraction
 	mkdir -p build/records
 	signoff sim signoff/empref.toml offset --corner fast_hot --at ramp_us=1000 | tee build/records/offset_slow_ramp.txt
+
+# one power-up at tt run for 3 ms, so V_REF's drift after ready shows over a long window; recorded in
+# doc/calibration.md
+startup-long: ctrl layout extraction
+	mkdir -p build/records
+	signoff sim signoff/empref.toml startup --corner tt --at run_us=3000 --out build/records/startup_long | tee build/records/startup_long.txt
+
+# V_REF sigma after calibration with its split into the residual offset's share and the core's,
+# then the same at twice the core's HBT units (tools/q1x2.patch on a copy); recorded in
+# doc/failures.md under the stretch rows
+vref-sigma: ctrl
+	mkdir -p build/records
+	signoff sim signoff/empref.toml offset --corner tt --schematic --out build/records/offset_tt | tee build/records/offset_tt.txt
+	rm -rf build/q1x2 && mkdir -p build/q1x2
+	git ls-files | tar -cf - -T - | tar -xf - -C build/q1x2
+	mkdir -p build/q1x2/build && cp -r build/ctrl build/q1x2/build/
+	patch -d build/q1x2 -p1 < tools/q1x2.patch
+	cd build/q1x2 && signoff sim signoff/empref.toml offset --corner tt --schematic --out build/records/offset_q1x2 | tee ../records/offset_q1x2.txt
+	$(PYTHON) tools/sigmasplit.py build/records/offset_tt.txt build/records/offset_q1x2.txt
+
+# each block's shortest bench at the specification's crossings of process, supply and temperature,
+# and the passives against the MOS (tools/crossings.toml); too long for CI, recorded in
+# doc/crossings.md
+.PHONY: crossings calibrated-tc
+CROSSINGS := slow_cold slow_hot_3v0 slow_hot_3v6 fast_hot_3v0 fast_cold slow_bcs fast_wcs
+crossing_slow_cold := --corner slow_cold --at temp=-40 --at vdd=3.0
+crossing_slow_hot_3v0 := --corner slow_cold --at temp=125 --at vdd=3.0
+crossing_slow_hot_3v6 := --corner slow_cold --at temp=125 --at vdd=3.6
+crossing_fast_hot_3v0 := --corner fast_hot --at temp=125 --at vdd=3.0
+crossing_fast_cold := --corner fast_hot --at temp=-40 --at vdd=3.6
+crossing_slow_bcs := --corner slow_bcs --at temp=-40 --at vdd=3.0
+crossing_fast_wcs := --corner fast_wcs --at temp=125 --at vdd=3.6
+STATIC_BENCHES := tc psrr loop biasloop trimstep cmpdecide
+POWERUP_BENCHES := calnom vlloss startup
+
+# Temperature and supply are named even where the corner has them, so that rows with their own
+# conditions (trim_step, hbt_vce, startup_slow_ramp) run once, at the crossing.
+crossings: ctrl
+	mkdir -p build/records/crossings
+	$(foreach crossing,$(CROSSINGS),\
+		signoff sim tools/crossings.toml $(STATIC_BENCHES) $(crossing_$(crossing)) --schematic -j 3 \
+			--out build/crossings/$(crossing)/static | tee build/records/crossings/$(crossing)_static.txt; \
+		signoff sim tools/crossings.toml $(POWERUP_BENCHES) $(crossing_$(crossing)) --at ramp_us=10 \
+			--schematic -j 3 --out build/crossings/$(crossing)/powerup | tee build/records/crossings/$(crossing)_powerup.txt;)
+
+# TC of the nominal part and of calibrated mismatch samples at typical (tools/caltc.toml); recorded
+# in doc/calibrated_tc.md
+CALTC_SAMPLES ?= 6
+calibrated-tc: ctrl
+	mkdir -p build/records
+	signoff sim tools/caltc.toml caltc --corner tt --schematic --samples 0 \
+		--out build/records/caltc_nominal | tee build/records/caltc_nominal.txt
+	signoff sim tools/caltc.toml caltc --corner tt --schematic --samples $(CALTC_SAMPLES) -j 3 \
+		--out build/records/caltc | tee build/records/caltc.txt
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 
 .control
 let ramp = @vramp[dc] * 1u
-let tstop = ramp + 240u
+let tstop = ramp + @vrun[dc] * 1u
 tran 500n $&tstop
 let half = @vlog[dc] / 2
 let vin = v(xdut.xloop.inp) - v(xdut.xloop.inn)
@@ -17,6 +17,7 @@ let pre_to = t_hold - 0.5u
 meas tran vin_pre avg vin from=$&pre_from to=$&pre_to
 let precal_mv = vin_pre * 1e3
 echo precal_mv = $&precal_mv
+meas tran vref_precal_v avg v(vref) from=$&pre_from to=$&pre_to
 
 * after: closed loop at the calibrated code
 let post_from = tstop - 6u
@@ -24,7 +25,16 @@ let post_to = tstop - 1u
 meas tran vin_post avg vin from=$&post_from to=$&post_to
 let cal_abs_mv = abs(vin_post) * 1e3
 echo cal_abs_mv = $&cal_abs_mv
+let residual_mv = vin_post * 1e3
+echo residual_mv = $&residual_mv
 meas tran vref_v find v(vref) at=$&post_to
+
+* V_REF must have settled: its drift over the last 100 us
+let drift_from = tstop - 100u
+meas tran drift_top max v(vref) from=$&drift_from to=$&tstop
+meas tran drift_bottom min v(vref) from=$&drift_from to=$&tstop
+let vref_drift_mv = (drift_top - drift_bottom) * 1e3
+echo vref_drift_mv = $&vref_drift_mv
 
 * the least V_REF once cal falls and the loop closes again
 meas tran t_close when v(cal)=$&half fall=1

@@ -7,10 +7,12 @@
 * supplies through their source resistance
 * conditions, read back by the measures
 vramp ramp_us_value 0 {ramp_us}
+vrun run_us_value 0 {run_us}
 vsupval vdd_value 0 {vdd}
 vsup vsupply 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsup vsupply vdd 10
-vlog vlogic_src 0 {vlogic}
+* vlogic_off_us removes the logic rail at that time (bench vlloss); the others never do
+vlog vlogic_src 0 dc {vlogic} pwl(0 {vlogic} {vlogic_off_us*1u} {vlogic} {vlogic_off_us*1u+1u} 0)
 rlog vlogic_src vlogic 10
 vgnd vss 0 0
 

@@ -1,5 +1,5 @@
 * empref start-up: supply ramp, calibration, settling, supply current and HBT stress
-.param ramp_us=10
+.param ramp_us=10 run_us=400 vlogic_off_us=1e6
 .include $ROOT/benches/powerup.inc
 .save v(vref) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup)
 .save v(xdut.xloop.a) v(xdut.xloop.xcore.e8) v(xdut.xloop.xcurv.cc) v(xdut.xloop.xcurv.cd) v(xdut.xloop.xbias.qc)
@@ -7,8 +7,15 @@
 .control
 let ramp = @vramp[dc] * 1u
 let supply = @vsupval[dc]
-let tstop = ramp + 240u
+let tstop = ramp + @vrun[dc] * 1u
 tran 500n $&tstop
+
+* V_REF must have settled: its drift over the last 100 us
+let drift_from = tstop - 100u
+meas tran drift_top max v(vref) from=$&drift_from to=$&tstop
+meas tran drift_bottom min v(vref) from=$&drift_from to=$&tstop
+let vref_drift_mv = (drift_top - drift_bottom) * 1e3
+echo vref_drift_mv = $&vref_drift_mv
 
 * t_start counts from the programmed ramp reaching 3.0 V, since the pin itself may never get there
 let t0 = ramp * 3.0 / supply

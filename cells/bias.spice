@@ -1,5 +1,5 @@
 * empref bias: beta multiplier for I_P, VBE/R share for I_Z, four rail diodes
-.subckt bias vdd vss pb pz np nz kick
+.subckt bias vdd vss pb pz np nz kick fbo fbi
 
 * beta multiplier
 * kick is the diode node of mn1. At zero current it sits near vss, and startup pulls it up.
@@ -18,15 +18,19 @@ xmn3 np np vss vss sg13_hv_nmos w=2u l=4u         ; np reference device
 * slopes cancel, so pz's diode carries a flat current.
 xmp4 pz pz vdd vdd sg13_hv_pmos w=2u l=4u         ; pz reference device
 xmn5 pz np vss vss sg13_hv_nmos w=0.95u l=4u      ; about 0.49 I_P, set with rz for zero slope
-xmn6 pz qc qb vss sg13_hv_nmos w=4u l=2u          ; follower that holds VBE across rz
+xmn6 pz fbi qb vss sg13_hv_nmos w=4u l=2u          ; follower that holds VBE across rz
 
 * VBE across rz
-* q1 and mn6 form a loop with its dominant pole at qc, which cq sets below the pole of rz's
-* node so that the loop settles without ringing.
+* q1 and mn6 form a loop with its dominant pole at q1's collector, which cq sets below the pole
+* of rz's node so that the loop settles without ringing. The follower mpf lifts the collector
+* by its VSG to mn6's gate, so q1's VCE is about VBE, not VBE plus mn6's VGS (1.56 V at ss and
+* -40 C without it). The level above ties fbo to fbi; the bias loop bench breaks the loop there.
 xmp7 qc pb vdd vdd sg13_hv_pmos w=1u l=8u         ; about 65 nA collector bias
 xq1 qc qb vss vss npn13G2 Nx=1                    ; one unit, VBE near 0.6 V at 27 C
 xrz qb vss vss rppd w=0.5u l=232.4u b=39          ; about 4.8 MOhm, VBE/rz near 125 nA at 27 C
 xcq qc vss cap_cmim w=20u l=20u                   ; about 0.6 pF compensation
+xmpf vss qc fbo fbo sg13_hv_pmos w=4u l=2u        ; level shift in its own well, no body effect
+xmp9 fbo pb vdd vdd sg13_hv_pmos w=1u l=8u        ; about 65 nA for the follower
 
 * nz rail
 xmp8 nz pz vdd vdd sg13_hv_pmos w=2u l=4u         ; pz unit

@@ -1,5 +1,5 @@
 * empref curvature term, base currents of Qc and Qd copied into t
-.subckt curv vdd vss pb pz t
+.subckt curv vdd vss pb pz t preset
 
 * feeds
 xmpc gc pb vdd vdd sg13_hv_pmos w=4u l=4u ; 2 pb units, 2 I_P = 0.5 uA at 27 C
@@ -19,13 +19,31 @@ xqc_1 cc bc vss vss npn13G2 ; second unit of Qc
 xqd_0 cd bd vss vss npn13G2 ; same density as Qc at 27 C
 xqd_1 cd bd vss vss npn13G2 ; second unit of Qd
 
+* power-up preset
+* While the start-up kicks the bias, preset pulls both sense gates down, so every gate of the two
+* mirror chains starts on its conducting side and relaxes onto the base current from there. From
+* the off side the nA base current alone had to slew them, for hundreds of us.
+xpresc sc preset vss vss sg13_hv_nmos w=0.5u l=20u ; weak, about 0.2 uA, so the chains' currents stay small
+xpresd sd preset vss vss sg13_hv_nmos w=0.5u l=20u ; as xpresc
+* The preset also holds the collectors low. With the followers' drains pulled down, Qc and Qd
+* have no base drive, and the holders lifted cc to 1.48 V while vdd ramped.
+xclc cc preset vss vss sg13_hv_nmos w=0.5u l=2u ; sinks the 0.5 uA feed with a few mV across it
+xcld cd preset vss vss sg13_hv_nmos w=0.5u l=2u ; as xclc
+
 * Qc base current, sunk from t
-xmsc sc sc vdd vdd sg13_hv_pmos w=1u l=8u ; sense, weak inversion at 0.4 to 1.2 nA
-xmtc nc sc vdd vdd sg13_hv_pmos w=1u l=8u ; turned round 1:1
-xmnc nc nc vss vss sg13_hv_nmos w=1u l=8u ; diode of the sink mirror, the unit that xmxc copies 41 times
+* The gain of 41 is split 6 x 41/6, so that no gate carries more than about eight units per unit
+* of its current. One 1:41 mirror took about 400 us to settle after power-up.
+xmsc sc sc vdd vdd sg13_hv_pmos w=1u l=8u ; sense, weak inversion at 0.2 to 3 nA
+xmtc nc sc vdd vdd sg13_hv_pmos w=6u l=8u ng=6 ; turned round at gain 6
+xmnc nc nc vss vss sg13_hv_nmos w=6u l=8u ng=6 ; diode of the sink mirror, 6 units
 xmxc t nc vss vss sg13_hv_nmos w=41u l=8u ng=41 ; sink gain M = 41 from betafit at hbt_typ
 
 * Qd base current, sourced into t
+* Split as 4 x 3 x 61/12 through an NMOS turn-round, for the same reason.
 xmsd sd sd vdd vdd sg13_hv_pmos w=1u l=8u ; sense
-xmxd t sd vdd vdd sg13_hv_pmos w=61u l=8u ng=61 ; source gain r M / 2 = 61 from betafit, zero slope at 27 C
+xmtd nd sd vdd vdd sg13_hv_pmos w=4u l=8u ng=4 ; gain 4
+xmnd nd nd vss vss sg13_hv_nmos w=4u l=8u ng=4 ; NMOS turn-round diode
+xmud pd nd vss vss sg13_hv_nmos w=12u l=8u ng=12 ; gain 3
+xmdd pd pd vdd vdd sg13_hv_pmos w=12u l=8u ng=12 ; source mirror diode, 12 units
+xmxd t pd vdd vdd sg13_hv_pmos w=61u l=8u ng=61 ; source gain r M / 2 = 61 from betafit, zero slope at 27 C
 .ends curv

@@ -1,5 +1,5 @@
 * empref lsup: vlogic to vdd level shifter, same sense
-.subckt lsup vdd vlogic vss in out
+.subckt lsup vdd vlogic vss in out lost
 
 * complement on vlogic
 xmpinb inb in vlogic vlogic sg13_lv_pmos w=0.6u l=0.13u ; thin oxide, fast at 1.08 V
@@ -13,9 +13,11 @@ xmpset setb set vdd vdd sg13_hv_pmos w=0.3u l=1u        ; weak, so the pulldowns
 xmpreset set setb vdd vdd sg13_hv_pmos w=0.3u l=1u ; twin of xmpset
 
 * power-up state
-* With vlogic absent both pulldowns are off and the latch keeps its state. The capacitor holds set
-* near vss while vdd ramps, so the latch starts with out low.
+* With vlogic absent both pulldowns are off and the latch would keep its state. The capacitor holds
+* set near vss while vdd ramps, so the latch starts with out low, and lost, high while vlogic is
+* missing, pulls set down, so a shifter that was high when vlogic fell returns low.
 xcset set vss cap_cmim w=5u l=5u                         ; about 37 fF
+xmnlost set lost vss vss sg13_hv_nmos w=1u l=0.45u       ; wins over the weak xmpreset
 
 * output
 xmpbuf outb set vdd vdd sg13_hv_pmos w=0.5u l=0.45u      ; small first stage, light load on set

@@ -103,6 +103,84 @@ pending names a part that is not built yet, and stands in signoff/pending.
        +1.1 mV at hbt wcs and bcs (betafit), and the V_REF corner budget below holds it.
      - row vref_corners; ``make betafit``
 
+Review of the first circuit
+---------------------------
+
+The first whole circuit was then reviewed by reading every cell and bench and by re-running bench
+startup with V_REF, ready, the supply current and inner nodes written out, at the three corners,
+at ss and ff with 125 C and 3.0 or 3.6 V, and at tt over 3 ms. Each case below has its fix, and a
+row of the project's own configuration or a test that would have caught it. Figures are from the
+schematic unless the run says otherwise; the core and the OTA pair are extracted in every run of
+the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - V_REF was not settled when ready rose. At tt it climbed from 1.2034 V at ready (148.5 us)
+       to 1.2081 V near 400 us and settled at 1.2011 V after about 600 us, so t_start by the
+       row's own definition was 474 to 523 us. The curvature term's mirror gates were slewed up
+       from the off side by a base current of about 1 nA.
+     - breaks startup
+     - The gains are split into stages of at most eight units a unit of current, and a weak
+       preset pulls both sense gates low (and holds both collectors low) while the start-up
+       kicks the bias. The V_REF kick is stronger and ok waits for it to end, so the search
+       starts on a settled loop. The benches run 400 us and print V_REF's drift over the last
+       100 us. At tt ready rises at 153.5 us, V_REF is 1.1994 V and moves by less than 1 uV
+       over the last 100 us; t_start is 144.4, 158.5 and 140.2 us at tt, slow_cold and
+       fast_hot.
+     - rows vref_settled (bench startup) and vref_settled_samples (bench offset, 20 samples);
+       ``make startup-long`` runs tt for 3 ms, recorded in doc/calibration.md
+   * - B2
+     - The bias cell's npn13G2 sat at VCE 1.555 V at slow_cold, VBE plus the follower's VGS.
+     - breaks the HBT stress limit away from its stated corner
+     - A PMOS follower in its own well lifts q1's collector by its VSG to mn6's gate, so the
+       collector sits near VBE. The largest VCE of any HBT through power-up, calibration and
+       steady state is 0.72, 0.85 and 0.54 V at tt, slow_cold and fast_hot.
+     - row hbt_vce_corners (bench startup, each corner's own supply and temperature)
+   * - B3
+     - The OTA block benches (trimstep, cmpdecide) were fed from ideal sources in place of the
+       bias cell.
+     - the rows missed the bias cell's spread
+     - benches/rails.inc instantiates the bias cell and the start-up as refloop wires them. The
+       benches wait 100 us for the rails and print their move over each window.
+     - rows trimstep_rails and cmpdecide_rails, with trim_step, trim_bits and cmp_decide at
+       every corner
+   * - B4
+     - lsup kept its state when vlogic was lost, so a loss with cal or hold high left the loop
+       open on ihold.
+     - breaks V_REF until the next power-up of vdd
+     - vlsense (a thick-oxide NMOS on vlogic against 30 nA) drives lost, which pulls every
+       shifter's set node low: cal, hold and eq fall and the trim lines return to mid code.
+     - bench vlloss removes vlogic in the middle of the search; rows vlogic_loss and
+       vlogic_loss_lines
+   * - B5
+     - The bias cell's VBE/rz loop had no stability bench.
+     - risk of ringing at a corner
+     - Bench biasloop breaks the loop at the follower's gate by double injection. The phase
+       margin is 71.5, 75.9 and 63.0 deg at tt, slow_cold and fast_hot.
+     - row bias_pm
+   * - B6
+     - trimstep printed only the average step, so a bit of the wrong weight hid in it (a
+       one-unit LSB drawn as two reads 1.04 to 1.08 mV and passes).
+     - a DAC fault passes trim_step
+     - trimstep also toggles each bit alone from mid code. The worst bit is within 0.08 LSB of
+       its binary weight at every corner and temperature.
+     - row trim_bits; the planted fault trim_lsb_double (0.92 LSB) is caught by it
+   * - B7
+     - tools/boxtc.py took the span of whatever sweep it was given and accepted a sweep too
+       sparse to find the extremes.
+     - a wrong TC could pass
+     - It judges -40 to 125 C only, with V_REF interpolated at the ends, and rejects a sweep
+       that does not cover the range or has a step above 5 C there.
+     - known-answer cases in tests/test_boxtc.py
+
 V_REF corner budget
 -------------------
 

@@ -92,3 +92,89 @@ def test_wrong_column_count_fails(tmp_path):
     path = tmp_path / "tc.txt"
     path.write_text("".join(f"{t} {v} {v}\n" for t, v in zip(TEMPS, parabola(1e-6))))
     assert run(path).returncode != 0
+
+
+# ---- the range judged and the sweep's density ----
+
+GRID = [-40 + step for step in range(166)]
+
+
+def bowl(temps):
+    return [1.2 - 1e-6 * (t - 42.5) ** 2 for t in temps]
+
+
+def line(temps):
+    return [1.2 + 20e-6 * (t - 42.5) for t in temps]
+
+
+def assert_rejected(tmp_path, temps, volts, words):
+    result = run(write(tmp_path, temps, volts))
+    assert result.returncode != 0
+    assert "tc_ppm" not in result.stdout
+    assert words in result.stderr
+
+
+def test_wide_sweep_judged_over_range_only():
+    # 1 C grid from -60 to 145: the top at 42 and 43 C (1.2 - 0.25e-6), the bottom at -40 and
+    # 125 C (1.2 - 6.80625e-3), so the box is 6.806e-3 V high, centred at 1.19659675 V, and
+    # TC = 6.806e-3 / (1.19659675 * 165) * 1e6 = 34.4715 ppm/C. Over the whole sweep it would
+    # read 42.895 ppm/C.
+    temps = [-60 + step for step in range(206)]
+    assert boxtc.box_tc(temps, bowl(temps)) == pytest.approx(34.4715, rel=1e-4)
+
+
+def test_steep_ends_past_range_ignored():
+    temps = [-60.0, -50.0] + GRID + [135.0, 145.0]
+    volts = [0.9, 1.0] + bowl(GRID) + [1.0, 0.9]
+    assert boxtc.box_tc(temps, volts) == pytest.approx(34.4715, rel=1e-4)
+
+
+@pytest.mark.parametrize("low, high", [(-40.1, 125.0), (-40.0, 125.1), (-40.1, 125.1)])
+def test_just_past_each_end_accepted(tmp_path, low, high):
+    # V_REF is a line, so its value interpolated at -40 and 125 C is exact: 3.3 mV over
+    # 165 C, centred at 1.2 V, 16.6667 ppm/C
+    temps = [low] + GRID[1:-1] + [high]
+    result = run(write(tmp_path, temps, line(temps)))
+    assert result.returncode == 0
+    assert float(result.stdout.split("=")[1]) == pytest.approx(16.6667, rel=1e-4)
+
+
+@pytest.mark.parametrize("low, high", [(-39.9, 125.0), (-40.0, 124.9)])
+def test_just_short_of_an_end_rejected(tmp_path, low, high):
+    temps = [low] + GRID[1:-1] + [high]
+    assert_rejected(tmp_path, temps, line(temps), "sweep covers")
+
+
+def test_step_of_five_accepted():
+    # TEMPS steps by 5 C exactly
+    assert boxtc.box_tc(TEMPS, parabola(1e-6)) == pytest.approx(PARABOLA_TC, rel=1e-4)
+
+
+def test_step_past_five_rejected(tmp_path):
+    # 30 steps of 5.5 C span -40 to 125 exactly, so only the step is wrong
+    temps = [-40 + 5.5 * step for step in range(31)]
+    assert_rejected(tmp_path, temps, bowl(temps), "step of 5.5 C")
+
+
+def test_one_gap_of_five_accepted():
+    temps = [t for t in GRID if not 60 < t < 65]
+    assert boxtc.box_tc(temps, bowl(temps)) == pytest.approx(34.4715, rel=1e-4)
+
+
+def test_one_gap_just_over_five_rejected(tmp_path):
+    temps = [t for t in GRID if not 59 < t < 65] + [59.9]
+    assert_rejected(tmp_path, temps, bowl(temps), "step of 5.1 C from 59.9 C")
+
+
+def test_gap_across_an_end_counts(tmp_path):
+    # -42 to -37 C is a step of 5 across -40; -42 to -36.9 C is 5.1
+    inside = [t for t in GRID if t >= -36]
+    accepted = [-42.0, -37.0] + inside
+    assert boxtc.box_tc(accepted, line(accepted)) == pytest.approx(16.6667, rel=1e-4)
+    rejected = [-42.0, -36.9] + inside
+    assert_rejected(tmp_path, rejected, line(rejected), "step of 5.1 C from -42 C")
+
+
+def test_gap_past_an_end_ignored():
+    temps = [-80.0, -60.0] + GRID + [150.0]
+    assert boxtc.box_tc(temps, bowl(temps)) == pytest.approx(34.4715, rel=1e-4)

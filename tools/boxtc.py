@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Box-method temperature coefficient of V_REF from a temperature sweep.
+"""Box-method temperature coefficient of V_REF over -40 to 125 C, from a temperature sweep.
 
-TC = (Vmax - Vmin) / (Vcentre * (Tmax - Tmin)) * 1e6 in ppm/C, where Vcentre = (Vmax + Vmin) / 2
-is the centre of the box. The sweep must reach both ends of the range (-40 and 125 C).
+TC = (Vmax - Vmin) / (Vcentre * 165 C) * 1e6 in ppm/C, where Vcentre = (Vmax + Vmin) / 2.
 """
 
 import os
@@ -10,7 +9,10 @@ import sys
 
 T_LOW = -40.0
 T_HIGH = 125.0
-T_SLACK = 0.01
+STEP_MAX = 5.0
+
+# rounding in the sweep's printed temperatures
+T_SLACK = 1e-6
 
 
 class SweepError(Exception):
@@ -43,14 +45,36 @@ def read_sweep(path):
     return temps, volts
 
 
+def at(point, other, temp):
+    (t0, v0), (t1, v1) = point, other
+    return v0 + (v1 - v0) * (temp - t0) / (t1 - t0)
+
+
 def box_tc(temps, volts):
-    if min(temps) > T_LOW + T_SLACK or max(temps) < T_HIGH - T_SLACK:
-        raise SweepError(f"sweep covers {min(temps)} to {max(temps)} C, not {T_LOW} to {T_HIGH} C")
-    if min(volts) <= 0:
+    points = sorted(zip(temps, volts))
+    lowest, highest = points[0][0], points[-1][0]
+    if lowest > T_LOW + T_SLACK or highest < T_HIGH - T_SLACK:
+        raise SweepError(f"sweep covers {lowest:g} to {highest:g} C, not {T_LOW:g} to {T_HIGH:g} C")
+
+    # the points inside the range and the nearest one at or beyond each end
+    first = max(index for index, (temp, _) in enumerate(points) if temp <= T_LOW + T_SLACK)
+    last = min(index for index, (temp, _) in enumerate(points) if temp >= T_HIGH - T_SLACK)
+    span = points[first:last + 1]
+
+    # Coarser steps could pass over V_REF's top or bottom.
+    for (t0, _), (t1, _) in zip(span, span[1:]):
+        if t1 - t0 > STEP_MAX + T_SLACK:
+            raise SweepError(f"step of {t1 - t0:g} C from {t0:g} C, more than {STEP_MAX:g} C")
+
+    # A sweep that runs past an end is cut there, V_REF interpolated at the end itself.
+    range_volts = [at(span[0], span[1], T_LOW)]
+    range_volts += [volt for _, volt in span[1:-1]]
+    range_volts.append(at(span[-2], span[-1], T_HIGH))
+    if min(range_volts) <= 0:
         raise SweepError("V_REF is not positive over the sweep")
-    top, bottom = max(volts), min(volts)
+    top, bottom = max(range_volts), min(range_volts)
     centre = (top + bottom) / 2
-    return (top - bottom) / (centre * (max(temps) - min(temps))) * 1e6
+    return (top - bottom) / (centre * (T_HIGH - T_LOW)) * 1e6
 
 
 def main(argv):

@@ -35,6 +35,30 @@ block testbenches at the typical corner unless the entry says otherwise.
 - **The VBE/rz loop of the bias rang.** 19 peaks followed a 0.2 V supply step. 0.6 pF on qc
   sets its dominant pole, and it now settles with one peak.
 - **lsup's first cut was inverted.** Its buffer read setb. It reads set now.
+- **V_REF was still moving long after ready.** In the whole circuit at tt, V_REF stood at
+  1.2034 V when ready rose at 148.5 us, climbed to 1.2081 V near 400 us and settled at 1.2011 V
+  only after about 600 us. The bench had stopped at 240 us. The slow nodes were the gates of the
+  curvature term's mirrors: a base current of about 1 nA slewed the 41-unit and 61-unit gates up
+  from the off side. Each gain is now split into stages of at most eight units a unit of current,
+  and a weak preset pulls both sense gates down while the start-up kicks the bias, so every gate
+  starts on its conducting side. V_REF now moves by 0 mV over the last 100 us of a 400 us run
+  (bench startup, tt, schematic), and the benches print that drift under its own row.
+- **The preset lifted Qc's collector to 1.48 V.** With the followers' drains held low, Qc had no
+  base drive while vdd ramped, and its holder pulled cc up to 1.48 V at 6.9 us (bench startup, tt,
+  largest VCE through the run). The preset now also holds both collectors low, and the largest
+  VCE of the run is the core's 0.70 V.
+- **The offset search started while the loop was still coming up.** ok rose at 10 us, but the
+  V_REF kick (a 0.5u/20u follower) fought the OTA's output stage, and V_REF crept from 0.37 to
+  0.66 V over 30 us. At tt hold rose at 52 us with V_REF at 1.13 V. The kick is now 2u/4u and
+  ok also waits for the kick to end, so V_REF is within 0.1 mV of its mid-code value when hold
+  rises (bench startup, tt, inner nodes written out).
+- **The bias cell's npn13G2 sat at VCE 1.555 V at slow_cold.** Its collector was VBE plus mn6's
+  VGS. A PMOS follower in its own well now lifts the collector by its VSG to mn6's gate, so the
+  collector sits near VBE (0.49 to 0.80 V at 3.6 V over -40 to 125 C at all three corners).
+- **lsup kept its state when vlogic was lost.** A shifter that was high when vlogic fell stayed
+  high, so a loss during the search left the loop open on ihold. vlsense now detects the rail
+  (a thick-oxide NMOS on vlogic against 30 nA), and its lost output pulls every shifter's set
+  node low, so cal, hold and eq fall and the trim lines return to mid code.
 
 ## OTA, trim DAC and calibration switches
 

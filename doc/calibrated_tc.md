@@ -1,0 +1,79 @@
+# TC of calibrated parts
+
+The controller nulls the OTA's input offset once, at power-up, and then holds the code. The
+binding TC rows are judged on the nominal part at mid code. This record shows the TC that
+mismatch samples have after their own calibration at 27 C, with the code held from -40 to 125 C.
+These runs are too long for CI.
+
+## How a sample is run
+
+Bench caltc (`benches/caltc.sp`, configuration `tools/caltc.toml`) runs one mismatch sample per
+run, at typical and 3.3 V, with every analog block as transistors from its schematic:
+
+1. The part powers up at 27 C with the controller in d_cosim, as in bench calnom: 10 us supply
+   ramp, 1 MHz clock, the logic rail through the standard-cell buffers. ready rises at about
+   154 us, and the code is read from the trim lines at 179 us.
+2. The circuit is reset, which keeps the sample's mismatch. The trim lines are then cut from the
+   controller's buffers and held at the found code by sources through 1 kOhm. At DC the
+   controller sits in reset, so cal, hold and eq are low and the loop is closed, as in the static
+   rig of bench tc.
+3. An operating point at mid code gives V_REF before calibration, and one at the held code gives
+   V_REF after it. Each must agree within 2 mV with the transient (before hold is raised, and at
+   the end). Otherwise no sweep is written and the run fails, because an operating point found
+   from scratch can land in a false state.
+4. V_REF is swept from 27 C down to -40 C and up to 125 C in 1 C steps, and `tools/boxtc.py`
+   gives the box-method TC.
+
+The search is therefore the controller's own, on transistors, and not a model of it. Without
+mismatch the part calibrates to code 16, as in benches calnom and startup, and its TC equals
+bench tc's figure at typical (5.01 ppm/C).
+
+The reset in step 2 matters. A dc sweep run straight after the transient, on the nominal part,
+found 1.38 V at 27 C while the operating point before it found the right 1.1994 V.
+
+## Results
+
+`make calibrated-tc` (bench caltc, corner tt, schematic, signoff's fixed seeds 1 to 6; the
+nominal part from the same bench with no samples):
+
+| sample | code | V_REF before calibration (V) | V_REF after calibration (V) | TC (ppm/C) |
+|---|---|---|---|---|
+| nominal | 16 | 1.19941 | 1.19941 | 5.01 |
+| 1 | 17 | 1.19875 | 1.21479 | 51.6 |
+| 2 | 17 | 1.21020 | 1.22533 | 67.3 |
+| 3 | 16 | 1.19257 | 1.19257 | 24.6 |
+| 4 | 15 | 1.19659 | 1.17938 | 55.0 |
+| 5 | 15 | 1.23115 | 1.21877 | 60.4 |
+| 6 | 19 | 1.14829 | 1.19888 | 20.7 |
+
+Four of the six samples (1, 2, 4 and 5) exceed the specification's 25 ppm/C. Row calibrated_tc
+of `tools/caltc.toml` holds each sample to that limit, and it fails.
+
+Each code step moves V_REF by 12 to 17 mV, the loop's gain on an offset at the OTA's inputs. The operating points agreed with the transient within 1.4 mV before hold and within
+0.005 mV at the end.
+
+## Where the error comes from
+
+Subtracting the nominal sweep from each sample's sweep shows what calibration leaves behind:
+
+| sample | at -40 C (mV) | at 27 C (mV) | at 125 C (mV) |
+|---|---|---|---|
+| 1 | +11.6 | +15.4 | +22.2 |
+| 2 | +20.8 | +25.9 | +34.8 |
+| 3 | -4.4 | -6.8 | -8.9 |
+| 4 | -15.5 | -20.0 | -25.9 |
+| 5 | +14.2 | +19.4 | +26.6 |
+| 6 | -1.6 | -0.5 | +2.8 |
+
+In samples 1 to 5 the error grows in proportion to absolute temperature (a straight line through
+0 K within 4 mV, with less than 0.5 mV left over). It is a PTAT error of the core, in the
+difference of the two HBTs' V_BE or in the resistor ratio that scales it. The offset calibration
+nulls only the OTA's offset, so this error stays. A PTAT error of 1 mV at
+27 C adds about 0.55 mV over the range, about 2.8 ppm/C, so a part whose calibrated V_REF lies
+more than about 7 mV from nominal misses 25 ppm/C. V_REF after calibration spreads by 11.2 mV
+sigma in the 20 samples of bench offset (row vref_sigma), so most parts do.
+
+Sample 6 is the exception. Its V_REF lies on nominal at 27 C, but the error still rises by
+4.4 mV from -40 to 125 C, and that part of it is not PTAT. Three trim steps corrected about 3 mV
+of offset there. These runs do not separate whether the trim and the offset that it cancels
+drift apart over temperature, or whether the resistors add the slope.
