@@ -102,7 +102,7 @@ vref-sigma: ctrl
 	mkdir -p build/q1x2/build && cp -r build/ctrl build/q1x2/build/
 	patch -d build/q1x2 -p1 < tools/q1x2.patch
 	cd build/q1x2 && signoff sim signoff/empref.toml offset --corner tt --schematic --out build/records/offset_q1x2 | tee ../records/offset_q1x2.txt
-	$(PYTHON) tools/sigmasplit.py build/records/offset_tt.txt build/records/offset_q1x2.txt
+	$(PYTHON) tools/sigmasplit.py build/records/offset_tt build/q1x2/build/records/offset_q1x2 | tee build/records/vref_sigma.txt
 
 # each block's shortest bench at the specification's crossings of process, supply and temperature,
 # and the passives against the MOS (tools/crossings.toml); too long for CI, recorded in

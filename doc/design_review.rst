@@ -209,8 +209,9 @@ step moves V_REF from 1.1842 to 1.2008 V, bench psrr's operating point at tt).
      - +19.1 / -17.6 mV
      - against +-24 mV
 
-After calibration without mismatch, V_REF lies between 1.2018 and 1.2068 V over the three
-corners (bench startup, schematic). Mismatch is not part of row vref_corners; the 11.2 mV sigma
-of V_REF after calibration (bench offset, tt, 20 samples) is the stretch row vref_sigma. The
-plan's estimate for the HBT area mismatch of the core alone is 13 mV at four Q1 units; no run has
-yet split the 11.2 mV between HBTs, resistors and the residual offset.
+After calibration without mismatch, V_REF lies between 1.1942 and 1.2024 V over the three
+corners (bench startup, extracted core and pair). Mismatch is not part of row vref_corners. The
+spread of V_REF after calibration is the stretch row vref_sigma: 18.5 mV sigma (bench offset, tt,
+20 samples, schematic), of which the core accounts for 16.2 mV and the residual offset for 4.2 mV
+(``make vref-sigma``, recorded in doc/failures.md). The plan's estimate for the HBT area mismatch
+of the core alone was 13 mV at four Q1 units.

@@ -1,27 +1,34 @@
 """V_REF spread after calibration, split into the residual offset's share and the core's.
 
-Reads what `signoff sim ... offset` printed (one line a mismatch sample) for one or more runs.
+Reads the run logs of `signoff sim ... offset --out FOLDER`, one folder a mismatch sample.
 """
+import glob
+import os
 import re
 import sys
 
 import numpy as np
 
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+NAMES = ("residual_mv", "vref_v", "vref_precal_v", "precal_mv")
 
 
 def samples(path):
     rows = []
-    with open(path) as text:
-        for line in text:
-            if not line.startswith("offset ") or ":" not in line:
-                continue
-            head, tail = line.split(":", 1)
-            figures = dict((name, float(value)) for name, value in FIGURE.findall(tail))
-            if all(name in figures for name in ("residual_mv", "vref_v", "vref_precal_v", "precal_mv")):
-                rows.append((head.strip(), figures))
-    if not rows:
-        raise SystemExit("sigmasplit: no offset samples with residual_mv, vref_v, vref_precal_v and precal_mv in %s" % path)
+    logs = sorted(glob.glob(os.path.join(path, "spec", "offset", "*sample_*", "run.log")))
+    for log in logs:
+        figures = {}
+        with open(log) as text:
+            for line in text:
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+        if all(name in figures for name in NAMES):
+            rows.append((log, figures))
+        else:
+            print("sigmasplit: %s lacks a figure, left out" % log)
+    if len(rows) < 3:
+        raise SystemExit("sigmasplit: fewer than three samples with %s under %s" % (", ".join(NAMES), path))
     return rows
 
 

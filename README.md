@@ -8,8 +8,9 @@ the term's slope back out, so the hbt corners change only its size. A SystemVeri
 runs the offset search from a 1 MHz clock on a 1.2 V logic rail, through level shifters.
 
 Everything here is transistor level in ngspice, from hand-written SPICE subcircuits in `cells/`,
-with the controller compiled by Verilator into ngspice's d_cosim. Nothing is drawn yet, so every
-figure below comes from the schematic.
+with the controller compiled by Verilator into ngspice's d_cosim. The bipolar core and the OTA's
+input pair are drawn (`tools/layout.py`, `make layout`), and every run of the whole circuit
+simulates their extraction with the other blocks from their schematics.
 
 ## Block diagram
 
@@ -39,6 +40,7 @@ figure below comes from the schematic.
 | bias | beta multiplier for I_P (PTAT) and a VBE/R share for I_Z (flat), four gate rails |
 | startup | run latch, bias and V_REF kicks, and ok once the bias runs and vdd is high enough |
 | lsup, lsdn | level shifters between the logic rail and vdd |
+| vlsense | logic rail present; while it is missing, every lsup output is forced low |
 | refloop, empref | the levels above: the reference loop, and the whole IP's analog part |
 
 The controller's pins and sequence are in `doc/controller.md`, the design review's table is in
@@ -54,15 +56,30 @@ make sim    # one power-up at typical with calibration: V_REF, start-up time, su
 make test   # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first). It needs
-**signoff**, the project's sign-off tool, installed on the machine; signoff runs every bench at
-every corner and judges each row of the specification. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`, which CI prints. Longer records are make targets: `make betafit` (the
-curvature fit at hbt typ, wcs and bcs, recorded in `doc/betafit.md`), `make vref-budget` (V_REF
-of the core and curvature term at the hbt corners, in the V_REF corner budget of
-`doc/design_review.rst`) and `make offset-slow-ramp` (calibration on the 1 ms ramp at fast_hot,
-recorded in `doc/calibration.md`).
+`make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first). It draws the
+core and the OTA pair with KLayout (`make layout`), extracts the core, runs pytest, then runs
+`signoff run` on every configuration in `signoff/`: empref (the whole IP), core and ota_pair
+(each drawn block alone: DRC, LVS, extraction and one row). It needs **signoff**, the project's
+sign-off tool, installed on the machine; signoff runs every bench at every corner and judges each
+row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+
+The whole-circuit benches simulate the core as Magic extracts it, with its coupling capacitors
+under 1 fF moved to ground on both nets (`tools/lumpcaps.py`). Its 1,300 coupling capacitors of a
+few aF made a power-up run about ten times as long and change no figure.
+
+Longer records are make targets outside CI:
+
+| target | what it runs | recorded in |
+|---|---|---|
+| `make betafit` | npn13G2 beta at hbt typ, wcs and bcs, and the curvature fit | `doc/betafit.md` |
+| `make vref-budget` | V_REF of the core and curvature term at the hbt corners | `doc/design_review.rst` |
+| `make startup-long` | bench startup at tt over 3 ms | `doc/calibration.md` |
+| `make offset-slow-ramp` | calibration on the 1 ms ramp at fast_hot | `doc/calibration.md` |
+| `make vref-sigma` | V_REF sigma split into the residual's and the core's share, and at twice Q1 | `doc/failures.md` |
+| `make crossings` | each block's shortest bench at the specification's crossings | `doc/crossings.md` |
+| `make calibrated-tc` | TC of calibrated mismatch samples | `doc/calibrated_tc.md` |
+| `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
 
 ## Results
 
@@ -115,6 +132,7 @@ it (bench offset, tt).
 - The clock reaches the controller straight from its bench source through 1 kOhm. The
   controller's outputs and the cmp, ok and rst_n inputs pass through the kit's sg13g2_buf_1 at
   transistor level; a buffer on the clock as well tripled the run time.
-- The bias cell's npn13G2 collector sits at VBE plus a gate-source drop, 1.31 V at 27 C. The
-  stress row is stated at 3.6 V and 125 C, where it is 1.04 V at most; the kit's own flag is 1.6 V.
+- The bias cell's npn13G2 collector sits near VBE, lifted to mn6's gate by a PMOS follower. On a
+  1 ms supply ramp, though, it follows vdd until the cell has headroom, up to 1.58 V at slow_cold
+  with vdd at 1.60 V; that case is listed in `signoff/pending`.
 - numpy, scipy and pytest come from PyPI in `.ci/run`; no other package is used.

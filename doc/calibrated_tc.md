@@ -70,8 +70,8 @@ In samples 1 to 5 the error grows in proportion to absolute temperature (a strai
 difference of the two HBTs' V_BE or in the resistor ratio that scales it. The offset calibration
 nulls only the OTA's offset, so this error stays. A PTAT error of 1 mV at
 27 C adds about 0.55 mV over the range, about 2.8 ppm/C, so a part whose calibrated V_REF lies
-more than about 7 mV from nominal misses 25 ppm/C. V_REF after calibration spreads by 11.2 mV
-sigma in the 20 samples of bench offset (row vref_sigma), so most parts do.
+more than about 7 mV from nominal misses 25 ppm/C. V_REF after calibration spreads by 18.5 mV
+sigma in the samples of bench offset (row vref_sigma, `make vref-sigma`), so most parts do.
 
 Sample 6 is the exception. Its V_REF lies on nominal at 27 C, but the error still rises by
 4.4 mV from -40 to 125 C, and that part of it is not PTAT. Three trim steps corrected about 3 mV

@@ -4,9 +4,28 @@ Runs of the offset bench (`benches/offset.sp`: one power-up with the controller 
 whole circuit at transistor level from its schematics, 20 fixed-seed mismatch samples) outside
 the conditions that CI judges.
 
+## Power-up over 3 ms at tt
+
+`make startup-long` runs bench startup at tt for 3 ms after the 10 us ramp (run_us=3000), with
+the core and the OTA pair extracted. The review of the first circuit found V_REF still climbing
+for about 600 us after ready there.
+
+| figure | 400 us run (CI) | 3 ms run |
+|---|---|---|
+| ready | 153.5 us | 153.5 us |
+| t_start | 144.4 us | 144.4 us |
+| V_REF at the end | 1.1994 V | 1.1994 V |
+| V_REF's move over the last 100 us | under 1 uV | under 1 uV |
+| code | 16 | 16 |
+
+The same run at 125 C and 3.6 V ends at 1.1985 V, and on the 1 ms ramp at 1.1994 V, both with
+under 1 uV of drift over the last 100 us.
+
 ## 1 ms supply ramp at fast_hot
 
-`make offset-slow-ramp` (bench offset, corner fast_hot, ramp_us=1000, schematic):
+`make offset-slow-ramp` (bench offset, corner fast_hot, ramp_us=1000, schematic). This record was
+made on the first circuit, before the repairs of its review (curvature preset, V_REF kick, ok
+waiting for V_REF, vlogic sense), and has not been rerun since:
 
 | figure | result |
 |---|---|

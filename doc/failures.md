@@ -41,8 +41,8 @@ block testbenches at the typical corner unless the entry says otherwise.
   curvature term's mirrors: a base current of about 1 nA slewed the 41-unit and 61-unit gates up
   from the off side. Each gain is now split into stages of at most eight units a unit of current,
   and a weak preset pulls both sense gates down while the start-up kicks the bias, so every gate
-  starts on its conducting side. V_REF now moves by 0 mV over the last 100 us of a 400 us run
-  (bench startup, tt, schematic), and the benches print that drift under its own row.
+  starts on its conducting side. V_REF now moves by less than 1 uV over the last 100 us of a 400 us run
+  at every corner (bench startup), and the benches print that drift under its own row.
 - **The preset lifted Qc's collector to 1.48 V.** With the followers' drains held low, Qc had no
   base drive while vdd ramped, and its holder pulled cc up to 1.48 V at 6.9 us (bench startup, tt,
   largest VCE through the run). The preset now also holds both collectors low, and the largest
@@ -50,11 +50,19 @@ block testbenches at the typical corner unless the entry says otherwise.
 - **The offset search started while the loop was still coming up.** ok rose at 10 us, but the
   V_REF kick (a 0.5u/20u follower) fought the OTA's output stage, and V_REF crept from 0.37 to
   0.66 V over 30 us. At tt hold rose at 52 us with V_REF at 1.13 V. The kick is now 2u/4u and
-  ok also waits for the kick to end, so V_REF is within 0.1 mV of its mid-code value when hold
-  rises (bench startup, tt, inner nodes written out).
+  ok also waits for the kick to end. At tt V_REF is 1.2000 V when hold rises at 55.5 us, within
+  0.6 mV of its final value at the same code (bench vlloss, tt, schematic with the extracted core
+  and pair).
 - **The bias cell's npn13G2 sat at VCE 1.555 V at slow_cold.** Its collector was VBE plus mn6's
   VGS. A PMOS follower in its own well now lifts the collector by its VSG to mn6's gate, so the
   collector sits near VBE (0.49 to 0.80 V at 3.6 V over -40 to 125 C at all three corners).
+- **On a 1 ms supply ramp the bias cell's q1 sees up to 1.58 V (open).** Below about 1.6 V of
+  vdd, mn6 has no headroom, q1 gets no base current, and mp7 pulls its collector up with vdd:
+  1.35 V at tt (vdd 1.38 V) and 1.58 V at slow_cold (vdd 1.60 V), at tens of nA (bench startup
+  with ramp_us=1000, collectors written out). Once the cell runs, VCE is 0.69 V. An NMOS
+  diode from qc to qb, meant to pass mp7's current into the base, clamped only to 1.51 V at
+  slow_cold, since a cold thick-oxide VT plus the drop on rz is near that, and it leaked into the
+  base when hot, so it was not kept. The case stays listed in signoff/pending.
 - **lsup kept its state when vlogic was lost.** A shifter that was high when vlogic fell stayed
   high, so a loss during the search left the loop open on ihold. vlsense now detects the rail
   (a thick-oxide NMOS on vlogic against 30 nA), and its lost output pulls every shifter's set
@@ -91,10 +99,44 @@ block testbenches at the typical corner unless the entry says otherwise.
   no falling edge of a reset that is low from the start, so the code register never took its
   reset value of 16. The register now holds the trim lines, whose reset value is all zero.
 
+- **A power-up run took ten times as long on the extracted core.** Magic's netlist of the core
+  holds about 1,300 coupling capacitors of a few aF between the resistor segments' joints, which
+  fill the circuit matrix. A 60 us run took 47 s on the schematic and had not ended after 8
+  minutes on the extraction, and the 400 us power-up ran past signoff's 30-minute limit at
+  fast_hot. Moving every coupling capacitor under 1 fF to ground on both of its nets
+  (`tools/lumpcaps.py`, 245 of 1,569 kept) brought the run back to 45 s.
+- **One mismatch sample of bench offset stopped at 13 us with "timestep too small".** Sample 15
+  at tt (schematic) failed in the bias cell's q1 while every bias node was steady and V_REF was
+  still rising under the kick. The run passes with abstol tightened from 1 pA to 0.1 pA, and also
+  with gmin or rshunt changed, so it is a convergence failure of the HBT model and not of the
+  circuit. abstol=1e-13 is now in the configuration's options.
+
 ## Stretch rows
 
-- **V_REF sigma after calibration is 11.2 mV against the 4 mV stretch (attempt 1 of 3).** Bench
-  offset, tt, 20 samples, schematic. The design has Q1 of four HBT units, for which the plan
-  estimated 13 mV from HBT area mismatch alone, and the trim leaves up to 0.5 mV of offset, which
-  the loop multiplies by 16.5 mV/mV. No change has been tried yet; larger Q1 and Q8 arrays and a
-  finer trim step are the candidates for the next attempts. Listed in signoff/pending.
+- **V_REF sigma after calibration misses the 4 mV stretch (attempts 1 to 3).**
+  - Attempt 1, on the first circuit: 11.2 mV (bench offset, tt, 20 samples, schematic). The
+    plan's estimate for the HBT area mismatch of the core alone is 13 mV at four Q1 units, and
+    the trim leaves up to 0.5 mV of offset, which the loop multiplies by about 16 mV/mV.
+  - Attempt 2 split the spread (`make vref-sigma`, bench offset, tt, 20 samples, schematic).
+    The bench prints the signed residual, and `tools/sigmasplit.py` takes the loop's gain from
+    each sample's own move by calibration (15.8 mV/mV, from the 14 samples whose code moved).
+    V_REF after calibration spreads by 18.5 mV sigma (19 samples, sample 15 failed as above,
+    before the abstol change). The residual, 0.268 mV sigma, accounts for 4.2 mV of it and the
+    core for 16.2 mV. The residual's share alone is above 4 mV: a search that rounds to within
+    half of the specification's 1 mV step leaves a uniform residual of 0.29 mV sigma, 4.6 mV of
+    V_REF at this gain, whatever the core does.
+  - Attempt 3 ran the same bench with Q1 and Q8 at twice their units (8 and 64,
+    `tools/q1x2.patch` on a copy, not drawn). The core's share fell from 16.2 to 10.3 mV and
+    the residual's stayed at 4.3 mV (11.7 mV in all). The core's share scales about as the
+    square root of the HBT area, so the core would need about 16 times its HBT area to come
+    under 4 mV, and the residual still would not.
+  Q1 stays at four units. The row stays listed in signoff/pending as out of reach with the
+  specification's trim step.
+- **The TC of calibrated parts exceeds 25 ppm/C in four of six samples (open).** `make
+  calibrated-tc` (bench caltc, tt, schematic) reads 51.6, 67.3, 24.6, 55.0, 60.4 and 20.7 ppm/C
+  after each sample's own calibration. The error left is PTAT, in the core's V_BE difference or
+  the ratio that scales it, and calibration nulls only the OTA's offset. It is the core's share
+  of the V_REF spread above, about 2.8 ppm/C for each mV off nominal at 27 C. Twice the HBT
+  area divides it by about 1.4. A trim of V_REF itself at 27 C would remove it, but the
+  specification's calibration is an offset null at power-up with no reference to trim against.
+  Listed in signoff/pending.
