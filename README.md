@@ -83,49 +83,74 @@ Longer records are make targets outside CI:
 
 ## Results
 
-From `signoff run signoff/empref.toml`, schematic netlists (every block as transistors, the
-controller in d_cosim behind the kit's standard cells). Corners: tt (3.3 V, 27 C), slow_cold (ss,
-3.0 V, -40 C, wcs passives and HBTs), fast_hot (ff, 3.6 V, 125 C, bcs). Where a row asks for
-extracted transistors, the schematic stands in until the layout exists, and the row stays pending
-for its extraction.
+From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone, 26 min on 8 cores).
+Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and HBTs), fast_hot (ff,
+3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and the OTA pair as
+extracted from their layout with every other block from its schematic; "with logic" adds the
+controller in d_cosim. signoff prints "met on the schematic" for these rows, since most blocks are
+not drawn.
 
-| row | limit | value (worst) | status | run |
+| row | limit | value (worst) | status | run | netlist |
+|---|---|---|---|---|---|
+| tc_typ | <= 25 ppm/C | 5.01 ppm/C | met | tc, tt | extracted |
+| tc_corners | <= 40 ppm/C | 16.45 ppm/C | met | tc, slow_cold | extracted |
+| tc_typ_stretch | <= 10 ppm/C | 5.01 ppm/C | met (stretch) | tc, tt | extracted |
+| offset_cal | <= 1 mV | 0.531 mV | met | offset, tt, 20 samples | extracted, with logic |
+| offset_precal | reported | 1.48 mV sigma | reported | offset, tt, 20 samples | extracted, with logic |
+| vref_sigma | <= 4 mV | 15.9 mV | missed (stretch), listed | offset, tt, 20 samples | extracted, with logic |
+| iq | <= 20 uA | 9.42 uA | met | startup, tt | extracted, with logic |
+| iq_corners | <= 20 uA | 12.79 uA | met | startup, fast_hot | extracted, with logic |
+| startup | <= 200 us | 158.5 us | met | startup, slow_cold | extracted, with logic |
+| startup_slow_ramp | <= 200 us | 37.5 us | met | startup, slow_cold, ramp_us=1000 | extracted, with logic |
+| vref_typ | 1.188 to 1.212 V | 1.1994 V | met | startup, tt | extracted, with logic |
+| vref_corners | 1.176 to 1.224 V | 1.1942 to 1.2024 V | met | startup, every corner | extracted, with logic |
+| hbt_vce | <= 1.2 V | 0.580 V | met | startup, slow_cold process at 3.6 V, 125 C | extracted, with logic |
+| psrr | >= 45 dB | 73.4 dB | met | psrr, tt | extracted |
+| pm | >= 55 deg | 86.4 deg | met | loop, fast_hot | extracted |
+| model_vref | <= 1 mV | not built | pending | model (not built), tt | Verilog-A model |
+| logic_bench | 0 cases | not built | pending | logic (not built), no analog corner | RTL |
+| logic_reset | 0 outputs | not built | pending | logic (not built), no analog corner | RTL |
+| flow_violations | 0 | not built | pending | flow (not built), slow and fast timing corners | routed netlist |
+| slack_slow | >= 0 ns | not built | pending | flow (not built), slow timing corner | routed netlist |
+| slack_fast | >= 0 ns | not built | pending | flow (not built), fast timing corner | routed netlist |
+
+The project's own rows, from the design reviews:
+
+| row | limit | value (worst) | status | run | netlist |
+|---|---|---|---|---|---|
+| cal_nominal | <= 0.5 mV | 0.050 mV | met | calnom, tt | extracted, with logic |
+| cal_close | >= 1.1 V | 1.1275 V | met | offset, tt, 20 samples | extracted, with logic |
+| cmp_decide | 1 | 1 | met | cmpdecide, every corner | extracted pair |
+| trim_step | 0.9 to 1.1 mV | 0.967 to 1.080 mV | met | trimstep, every corner at -40, 27 and 125 C | extracted pair |
+| trim_bits | <= 0.25 LSB | 0.076 LSB | met | trimstep, slow_cold at -40 C | extracted pair |
+| trimstep_rails | <= 1 mV | 0 mV | met | trimstep, every corner | extracted pair |
+| cmpdecide_rails | <= 1 mV | 0.556 mV | met | cmpdecide, slow_cold | extracted pair |
+| ok_cycle | 0 cases | 0 | met | ctrl, no analog corner | RTL in d_cosim |
+| vref_settled | <= 0.6 mV | under 1 uV | met | startup, every corner | extracted, with logic |
+| vref_settled_samples | <= 0.6 mV | under 1 uV | met | offset, tt, 20 samples | extracted, with logic |
+| hbt_vce_corners | <= 1.2 V | 0.851 V | met | startup, slow_cold | extracted, with logic |
+| bias_pm | >= 55 deg | 63.0 deg | met | biasloop, fast_hot | extracted |
+| vlogic_loss | <= 6 mV | 0.563 mV | met | vlloss, tt | extracted, with logic |
+| vlogic_loss_lines | 0 lines | 0 | met | vlloss, every corner | extracted, with logic |
+| lu_b | 0 violations | 0 (worst 2.1 um from a tie) | met | rules, drawn core and pair | GDS |
+| wide_metal_spacing | 0 violations | 0 | met | rules, drawn core and pair | GDS |
+
+The planted circuit fault (a trim DAC LSB drawn as two units, `tests/faults/trim_lsb_double.patch`)
+is caught by trim_bits at every corner. The drawn blocks pass alone:
+
+| configuration | DRC | LVS | row | area |
 |---|---|---|---|---|
-| tc_typ | <= 25 ppm/C | 4.40 ppm/C | met on schematic, extraction pending | tc, tt, schematic |
-| tc_corners | <= 40 ppm/C | 21.36 ppm/C | met on schematic, extraction pending | tc, slow_cold, schematic |
-| tc_typ_stretch | <= 10 ppm/C | 4.40 ppm/C | met (stretch) | tc, tt, schematic |
-| offset_cal | <= 1 mV | 0.705 mV | met | offset, tt, 20 samples, schematic with logic |
-| offset_precal | reported | 1.59 mV sigma | reported | offset, tt, 20 samples, schematic with logic |
-| vref_sigma | <= 4 mV | 11.2 mV | missed (stretch), listed | offset, tt, 20 samples, schematic with logic |
-| iq | <= 20 uA | 9.26 uA | met | startup, tt, schematic |
-| iq_corners | <= 20 uA | 12.59 uA | met | startup, fast_hot, schematic |
-| startup | <= 200 us | 140.5 us | met | startup, slow_cold, schematic with logic |
-| startup_slow_ramp | <= 200 us | 37.5 us | met | startup, slow_cold, ramp_us=1000, schematic with logic |
-| vref_typ | 1.188 to 1.212 V | 1.2039 V | met | startup, tt, schematic with logic |
-| vref_corners | 1.176 to 1.224 V | 1.2018 to 1.2068 V | met | startup, every corner, schematic with logic |
-| hbt_vce | <= 1.2 V | 1.044 V | met | startup, slow_cold process at 3.6 V, 125 C, schematic |
-| psrr | >= 45 dB | 65.98 dB | met on schematic, extraction pending | psrr, slow_cold, schematic |
-| pm | >= 55 deg | 86.6 deg | met on schematic, extraction pending | loop, fast_hot, schematic |
-| model_vref | <= 1 mV | not built | pending | model (not built), tt, Verilog-A model |
-| logic_bench | 0 cases | not built | pending | logic (not built), no analog corner, RTL |
-| logic_reset | 0 outputs | not built | pending | logic (not built), no analog corner, RTL |
-| flow_violations | 0 | not built | pending | flow (not built), slow and fast timing corners, routed netlist |
-| slack_slow | >= 0 ns | not built | pending | flow (not built), slow timing corner, routed netlist |
-| slack_fast | >= 0 ns | not built | pending | flow (not built), fast timing corner, routed netlist |
+| signoff/core.toml | clean | 273 devices match | vref_core 1.194 to 1.206 V (1.176 to 1.224) | 80.5 x 198.6 um, 15,983 um2 |
+| signoff/ota_pair.toml | clean | 4 devices match | pair_gm_flat 5.4% (10%) | 21.3 x 11.2 um, 238 um2 |
 
-The project's own rows, from the design review:
+The core's planted layout fault (one Q8 unit without its emitter tab,
+`tests/faults/q8_emitter_open.patch`) is caught by LVS.
 
-| row | limit | value (worst) | status | run |
-|---|---|---|---|---|
-| cal_nominal | <= 0.5 mV | 0.043 mV | met | calnom, tt, schematic with logic |
-| cal_close | >= 1.1 V | 1.134 V | met | offset, tt, 20 samples, schematic with logic |
-| cmp_decide | 1 | 1 | met | cmpdecide, every corner, schematic |
-| trim_step | 0.9 to 1.1 mV | 1.008 to 1.045 mV | met | trimstep, every corner at -40, 27 and 125 C, schematic |
-| ok_cycle | 0 cases | 0 | met | ctrl, no analog corner, RTL in d_cosim (tests/cases/ctrl_ok_cycle.sp) |
-
-In the 20 mismatch samples the search ends on codes 13 to 19, and the offset at the OTA's inputs
-goes from a spread of 1.59 mV sigma (worst 3.24 mV) before calibration to at most 0.705 mV after
-it (bench offset, tt).
+In the 20 mismatch samples the search ends on codes 12 to 18, and the offset at the OTA's inputs
+goes from a spread of 1.48 mV sigma before calibration to at most 0.531 mV after it (bench offset,
+tt). The TC of calibrated mismatch samples (`doc/calibrated_tc.md`) misses 25 ppm/C in four of six
+samples; the cause and the records are in `doc/failures.md`, and the case is listed in
+`signoff/pending`. Every row is met at the specification's crossings (`doc/crossings.md`).
 
 ## Notes
 
