@@ -127,7 +127,7 @@ let slower = 1e6 * max(t_rise - rise_from, t_fall - fall_from)
 echo "cmp_ok = $&right"
 echo "cmp_t_us = $&slower"
 
-echo "bias_pb_min_v = $gate_drive_min"
+echo "bias_pb_vsg_min_v = $gate_drive_min"
 echo "bias_rail_move_mv = $rail_move_max"
 .endc
 

@@ -93,7 +93,7 @@ echo "trim_drift_uv = $drift_max"
 let t_settled = lead + 0.8 * window
 let gate_drive = v(vdd) - v(pb)
 meas tran gate_low min gate_drive from=$&t_settled to=$&tstop > /dev/null
-echo "bias_pb_min_v = $&gate_low"
+echo "bias_pb_vsg_min_v = $&gate_low"
 echo "bias_rail_move_mv = $rail_move_max"
 
 * average step over the span

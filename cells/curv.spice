@@ -23,7 +23,10 @@ xqd_1 cd bd vss vss npn13G2 ; second unit of Qd
 * While the start-up kicks the bias, preset pulls both sense gates down, so every gate of the two
 * mirror chains starts on its conducting side and relaxes onto the base current from there. From
 * the off side the nA base current alone had to slew them, for hundreds of us.
-xpresc sc preset vss vss sg13_hv_nmos w=0.5u l=20u ; weak, about 0.2 uA, so the chains' currents stay small
+* The preset is not weak once the rails are up: about 3.4 uA a sense gate, which the chains copy
+* into about 0.44 mA at 3.3 V. It lasts only while run is low, about 5 us on the 10 us ramp (up to
+* 0.19 mA from the supply at tt), and at under 0.7 V of vdd on the 1 ms ramp, where it draws nothing.
+xpresc sc preset vss vss sg13_hv_nmos w=0.5u l=20u ; long, the least drive of a minimum-width switch at this length
 xpresd sd preset vss vss sg13_hv_nmos w=0.5u l=20u ; as xpresc
 * The preset also holds the collectors low. With the followers' drains pulled down, Qc and Qd
 * have no base drive, and the holders lifted cc to 1.48 V while vdd ramped.

@@ -150,8 +150,8 @@ the whole circuit.
      - the rows missed the bias cell's spread
      - benches/rails.inc instantiates the bias cell and the start-up as refloop wires them. The
        benches wait 100 us for the rails and print their move over each window.
-     - rows trimstep_rails and cmpdecide_rails, with trim_step, trim_bits and cmp_decide at
-       every corner
+     - rows trimstep_rails, cmpdecide_rails, trimstep_bias_runs and cmpdecide_bias_runs, with
+       trim_step, trim_bits and cmp_decide at every corner
    * - B4
      - lsup kept its state when vlogic was lost, so a loss with cal or hold high left the loop
        open on ihold.

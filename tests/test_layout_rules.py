@@ -67,22 +67,17 @@ def test_lu_b_worst_over_files(tmp_path, order):
     assert values["lu_b_violations"] == 1
 
 
-def test_lu_b_unpadded_activ_is_n_plus(tmp_path):
-    values = figures(cases.lu_b_butted(tmp_path))
-    assert values["lu_b_worst_um"] == pytest.approx(29.0, abs=0.005)
-    assert values["lu_b_violations"] == 1
-
-
-def test_lu_b_p_plus_in_nwell_is_no_tie(tmp_path):
-    values = figures(cases.lu_b_well_tie(tmp_path))
-    assert values["lu_b_worst_um"] == pytest.approx(25.0, abs=0.005)
-    assert values["lu_b_violations"] == 1
-
-
-def test_lu_b_n_plus_in_nwell_needs_no_tie(tmp_path):
-    values = figures(cases.lu_b_well_n_plus(tmp_path))
-    assert values["lu_b_worst_um"] == pytest.approx(5.0, abs=0.005)
-    assert values["lu_b_violations"] == 0
+# an Activ without pSD is N+; p+ inside NWell ties the well, not the substrate; N+ inside
+# NWell is no substrate diffusion and needs no tie
+@pytest.mark.parametrize("build, worst, violations", [
+    (cases.lu_b_butted, 29.0, 1),
+    (cases.lu_b_well_tie, 25.0, 1),
+    (cases.lu_b_well_n_plus, 5.0, 0),
+], ids=["unpadded_activ_is_n_plus", "p_plus_in_nwell_is_no_tie", "n_plus_in_nwell_needs_no_tie"])
+def test_lu_b_diffusion_kinds(tmp_path, build, worst, violations):
+    values = figures(build(tmp_path))
+    assert values["lu_b_worst_um"] == pytest.approx(worst, abs=0.005)
+    assert values["lu_b_violations"] == violations
 
 
 def test_lu_b_without_any_tie(tmp_path):

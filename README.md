@@ -125,6 +125,8 @@ The project's own rows, from the design reviews:
 | trim_bits | <= 0.25 LSB | 0.076 LSB | met | trimstep, slow_cold at -40 C | extracted pair |
 | trimstep_rails | <= 1 mV | 0 mV | met | trimstep, every corner | extracted pair |
 | cmpdecide_rails | <= 1 mV | 0.556 mV | met | cmpdecide, slow_cold | extracted pair |
+| trimstep_bias_runs | >= 0.5 V | 0.726 V | met | trimstep, fast_hot at 125 C | extracted pair |
+| cmpdecide_bias_runs | >= 0.5 V | 0.724 V | met | cmpdecide, fast_hot | extracted pair |
 | ok_cycle | 0 cases | 0 | met | ctrl, no analog corner | RTL in d_cosim |
 | vref_settled | <= 0.6 mV | under 1 uV | met | startup, every corner | extracted, with logic |
 | vref_settled_samples | <= 0.6 mV | under 1 uV | met | offset, tt, 20 samples | extracted, with logic |

@@ -43,6 +43,14 @@ block testbenches at the typical corner unless the entry says otherwise.
   and a weak preset pulls both sense gates down while the start-up kicks the bias, so every gate
   starts on its conducting side. V_REF now moves by less than 1 uV over the last 100 us of a 400 us run
   at every corner (bench startup), and the benches print that drift under its own row.
+- **The preset draws up to 0.19 mA while run is low (open).** Its NMOS (0.5u/20u) carries about
+  3.4 uA a sense gate at 3.3 V, not the 0.2 uA first written beside it, and the chains copy that
+  into about 0.44 mA (curvature term alone with its rails held, tt). In the whole circuit the
+  supply carries up to 0.19 mA at tt and 0.10 mA at fast_hot for the 5 us before run rises on the
+  10 us ramp. On the 1 ms ramp run rises below 0.7 V of vdd and the preset draws nothing (bench
+  startup's rig with the supply current written out). The specification's current limit is on
+  the settled part and is met; a preset limited by a bias rail would cut this start-up current
+  and is still to be tried.
 - **The preset lifted Qc's collector to 1.48 V.** With the followers' drains held low, Qc had no
   base drive while vdd ramped, and its holder pulled cc up to 1.48 V at 6.9 us (bench startup, tt,
   largest VCE through the run). The preset now also holds both collectors low, and the largest
