@@ -4,9 +4,9 @@ NGSPICE ?= ngspice
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl layout extraction layout-png sim test pytest signoff betafit vref-budget offset-slow-ramp startup-long vref-sigma clean
+.PHONY: all ctrl model flow layout extraction layout-png sim test pytest signoff betafit vref-budget offset-slow-ramp startup-long vref-sigma model-records clean
 
-all: ctrl
+all: ctrl model
 
 # controller for ngspice's d_cosim (Verilator)
 ctrl: build/ctrl/empref_ctrl_cosim.so
@@ -18,6 +18,19 @@ build/ctrl/empref_ctrl_cosim.so: rtl/empref_ctrl.sv rtl/empref_ctrl_cosim.sv
 	cd build/ctrl && $(NGSPICE) $(VLNGGEN) ../../rtl/empref_ctrl.sv empref_ctrl_cosim.v </dev/null >vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/ctrl/vlnggen.log; exit 1; }
+
+# the Verilog-A model, compiled for ngspice's OSDI
+OPENVAF ?= openvaf
+model: build/osdi/empref.osdi
+
+build/osdi/empref.osdi: model/empref.va
+	mkdir -p build/osdi
+	$(OPENVAF) model/empref.va -o $@ >build/osdi/openvaf.log 2>&1 || { cat build/osdi/openvaf.log; exit 1; }
+
+# the controller through the kit's stock OpenROAD flow (bench flow), by hand
+flow:
+	mkdir -p build/flowrun
+	SIGNOFF_DIR=build/flowrun bash flow/run.sh
 
 # drawn core and OTA pair; the kit's PCells need KLayout with the kit's technology on its path
 KLAYOUT ?= klayout
@@ -40,13 +53,13 @@ layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r tools/layout_png.py
 
 # one power-up at typical, with calibration
-sim: ctrl layout extraction
+sim: ctrl model layout extraction
 	signoff sim signoff/empref.toml startup --corner tt
 
-pytest: ctrl layout extraction
+pytest: ctrl model layout extraction
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl layout extraction
+signoff: ctrl model layout extraction
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -81,28 +94,39 @@ vref-budget:
 
 # calibration on the 1 ms supply ramp at fast_hot, 20 mismatch samples; too long for CI,
 # its result is recorded in doc/calibration.md
-offset-slow-ramp: ctrl layout extraction
+offset-slow-ramp: ctrl model layout extraction
 	mkdir -p build/records
 	signoff sim signoff/empref.toml offset --corner fast_hot --at ramp_us=1000 | tee build/records/offset_slow_ramp.txt
 
 # one power-up at tt run for 3 ms, so V_REF's drift after ready shows over a long window; recorded in
 # doc/calibration.md
-startup-long: ctrl layout extraction
+startup-long: ctrl model layout extraction
 	mkdir -p build/records
 	signoff sim signoff/empref.toml startup --corner tt --at run_us=3000 --out build/records/startup_long | tee build/records/startup_long.txt
 
 # V_REF sigma after calibration with its split into the residual offset's share and the core's,
 # then the same at twice the core's HBT units (tools/q1x2.patch on a copy); recorded in
 # doc/failures.md under the stretch rows
-vref-sigma: ctrl
+vref-sigma: ctrl model
 	mkdir -p build/records
 	signoff sim signoff/empref.toml offset --corner tt --schematic --out build/records/offset_tt | tee build/records/offset_tt.txt
 	rm -rf build/q1x2 && mkdir -p build/q1x2
 	git ls-files | tar -cf - -T - | tar -xf - -C build/q1x2
-	mkdir -p build/q1x2/build && cp -r build/ctrl build/q1x2/build/
+	mkdir -p build/q1x2/build && cp -r build/ctrl build/osdi build/q1x2/build/
 	patch -d build/q1x2 -p1 < tools/q1x2.patch
 	cd build/q1x2 && signoff sim signoff/empref.toml offset --corner tt --schematic --out build/records/offset_q1x2 | tee ../records/offset_q1x2.txt
 	$(PYTHON) tools/sigmasplit.py build/records/offset_tt build/q1x2/build/records/offset_q1x2 | tee build/records/vref_sigma.txt
+
+# the model fitted at tt on the extracted core and pair, then with that fit the calibration over
+# a dense sweep of mismatch and V_REF against supply and temperature; recorded in doc/model.md.
+# bash for pipefail, since tee would hide a failed run.
+model-records: SHELL := /bin/bash
+model-records: ctrl model layout extraction
+	mkdir -p build/records
+	set -o pipefail; signoff sim signoff/empref.toml model --corner tt --out build/records/model \
+		| tee build/records/model.txt
+	set -o pipefail; SPICE_USERINIT_DIR=$(CURDIR)/build/records/model/spice $(PYTHON) tools/modelsweep.py \
+		build/records/model/spec/model/tt build/records/model_sweep | tee build/records/model_sweep.txt
 
 # each block's shortest bench at the specification's crossings of process, supply and temperature,
 # and the passives against the MOS (tools/crossings.toml); too long for CI, recorded in
@@ -121,7 +145,7 @@ POWERUP_BENCHES := calnom vlloss startup
 
 # Temperature and supply are named even where the corner has them, so that rows with their own
 # conditions (trim_step, hbt_vce, startup_slow_ramp) run once, at the crossing.
-crossings: ctrl
+crossings: ctrl model
 	mkdir -p build/records/crossings
 	$(foreach crossing,$(CROSSINGS),\
 		signoff sim tools/crossings.toml $(STATIC_BENCHES) $(crossing_$(crossing)) --schematic -j 3 \
@@ -132,12 +156,19 @@ crossings: ctrl
 # TC of the nominal part and of calibrated mismatch samples at typical (tools/caltc.toml); recorded
 # in doc/calibrated_tc.md
 CALTC_SAMPLES ?= 6
-calibrated-tc: ctrl
+calibrated-tc: ctrl model
 	mkdir -p build/records
 	signoff sim tools/caltc.toml caltc --corner tt --schematic --samples 0 \
 		--out build/records/caltc_nominal | tee build/records/caltc_nominal.txt
 	signoff sim tools/caltc.toml caltc --corner tt --schematic --samples $(CALTC_SAMPLES) -j 3 \
 		--out build/records/caltc | tee build/records/caltc.txt
+
+# The datasheet's plots in doc/plots, from the runs of the last `signoff run signoff/empref.toml`
+# (build/signoff/empref); needs matplotlib from PyPI (python3 -m pip install matplotlib), which
+# nothing else here imports
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/empref doc/plots
 
 clean:
 	rm -rf build

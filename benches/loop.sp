@@ -34,6 +34,7 @@ let ti = -(1 + i(vz)) / i(vz)
 let gain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let gain_db = db(gain)
 let gain_deg = cph(gain)
+wrdata loop.txt gain_db gain_deg
 meas ac f_unity when gain_db=0 fall=1
 meas ac phase_unity find gain_deg at=f_unity
 let pm_deg = 180 + phase_unity

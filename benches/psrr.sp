@@ -6,5 +6,6 @@ op
 print v(vref)
 ac dec 20 10 1meg
 let rejection = db(v(vdd) / v(vref))
+wrdata psrr.txt rejection
 meas ac psrr_1k_db find rejection at=1k
 .endc

@@ -1,7 +1,7 @@
 * empref start-up: supply ramp, calibration, settling, supply current and HBT stress
 .param ramp_us=10 run_us=400 vlogic_off_us=1e6
 .include $ROOT/benches/powerup.inc
-.save v(vref) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup)
+.save v(vref) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup) v(vdd) v(hold) v(cal)
 .save v(xdut.xloop.a) v(xdut.xloop.xcore.e8) v(xdut.xloop.xcurv.cc) v(xdut.xloop.xcurv.cd) v(xdut.xloop.xbias.qc)
 
 .control
@@ -9,6 +9,11 @@ let ramp = @vramp[dc] * 1u
 let supply = @vsupval[dc]
 let tstop = ramp + @vrun[dc] * 1u
 tran 500n $&tstop
+
+* the power-up waveform, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vdd) v(vref) v(hold) v(cal) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * V_REF must have settled: its drift over the last 100 us
 let drift_from = tstop - 100u

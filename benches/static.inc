@@ -11,12 +11,21 @@ vlog vlogic_src 0 {vlogic}
 rlog vlogic_src vlogic 10
 vgnd vss 0 0
 
-* controller's lines at their reset state, through the buffers' output resistance
-rt4 trim4 vss 1k
-rt3 trim3 vss 1k
-rt2 trim2 vss 1k
-rt1 trim1 vss 1k
-rt0 trim0 vss 1k
+* trim lines through the buffers' output resistance, all low (mid code) unless a deck sets
+* them; the MSB line is active low
+.param line4=0 line3=0 line2=0 line1=0 line0=0
+vt4 t4src vss {vlogic*line4}
+vt3 t3src vss {vlogic*line3}
+vt2 t2src vss {vlogic*line2}
+vt1 t1src vss {vlogic*line1}
+vt0 t0src vss {vlogic*line0}
+rt4 t4src trim4 1k
+rt3 t3src trim3 1k
+rt2 t2src trim2 1k
+rt1 t1src trim1 1k
+rt0 t0src trim0 1k
+
+* the other lines at their reset state
 rcal cal vss 1k
 rhold hold vss 1k
 req eq vss 1k

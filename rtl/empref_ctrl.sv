@@ -133,8 +133,9 @@ module empref_ctrl (
       count     <= count_next;
       bit_index <= bit_next;
       lines     <= code_next ^ 5'b10000;
-      hold      <= state_next inside {HOLDING, OPENING, TRIAL, CLOSING};
-      cal       <= state_next inside {OPENING, TRIAL};
+      hold      <= state_next == HOLDING || state_next == OPENING || state_next == TRIAL
+                   || state_next == CLOSING;
+      cal       <= state_next == OPENING || state_next == TRIAL;
       eq        <= state_next == TRIAL && count_next == 6'(TRIAL_CYCLES - 1);
       ready     <= state_next == DONE;
     end

@@ -1,0 +1,133 @@
+// empref: the whole IP for system simulation, with the pins of cells/empref.spice
+//
+// The defaults are bench model's fit at tt. OpenVAF is continuous-time only, so every line is
+// read through a smooth function of its voltage.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal, hold, eq, cmp, ok);
+  inout vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal, hold, eq, cmp, ok;
+  electrical vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal, hold, eq, cmp, ok;
+  electrical core, loop, wfilt, zfilt, decision;
+
+  // V_REF(T) = v0 + slope (T - T0) + bow (T - T0 - T ln(T/T0)) + curv f(T/T0), at mid code
+  // f is the net base current of the curvature pair, k x g(x; ap, ep) - r g(x; af, ef) with
+  // g = x^-a exp(-e (1/x - 1)): the npn13G2 fits of doc/betafit.md, Qc on I_P (PTAT), Qd on I_Z
+  parameter real tnom = 300.15;
+  parameter real v0 = 1.228543;
+  parameter real slope = -7.45284e-6;
+  parameter real bow = 8.33335e-4;
+  parameter real curv = 2.924832e-2;
+  parameter real curv_k = 2.0;
+  parameter real curv_r = 2.9991;
+  parameter real curv_ap = 0.8128;
+  parameter real curv_ep = 2.6249;
+  parameter real curv_af = 0.8625;
+  parameter real curv_ef = 2.7377;
+
+  // supply to V_REF, H(s) = (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2), s in units of 1/tau
+  parameter real vdd_nom = 3.3;
+  parameter real tau = 159.155e-6;
+  parameter real b0 = -1.95965e-4;
+  parameter real b1 = -1.42546e-5;
+  parameter real b2 = 1.75087e-5;
+  parameter real a1 = 5.16487e-2;
+  parameter real a2 = 7.15534e-4;
+
+  // OTA offset at its inputs in the closed loop, rising with the code c:
+  // x(c) = offset + mismatch + step (c - 16); V_REF moves by gain x (x(c) - offset)
+  // with the loop's time constant loop_tau (not fitted: its unity gain near 45 kHz at tt)
+  // mismatch is the sample's own offset, zero for the typical part
+  parameter real offset = 0.0502735e-3;
+  parameter real mismatch = 0.0;
+  parameter real step = 1.008316e-3;
+  parameter real gain = 15.901;
+  parameter real loop_tau = 3.5e-6;
+
+  // calibration comparator: cmp high when x(c) passes half + trip, the half step (on during
+  // cal) plus the comparator's own trip point referred to its input
+  parameter real half = 0.504158e-3;
+  parameter real trip = -0.0285886e-3;
+  parameter real cmp_width = 0.01e-3;
+  parameter real cmp_tau = 0.5e-6;
+
+  // supply current iq(T) = iq0 + iq1 (T - T0) + iq2 (T - T0)^2 above the run level
+  parameter real iq0 = 9.42386e-6;
+  parameter real iq1 = 1.98641e-8;
+  parameter real iq2 = -1.50234e-12;
+
+  // levels not fitted: V_REF and the current come up near vdd_run, ok above vdd_ok
+  parameter real vdd_run = 2.0;
+  parameter real vdd_ok = 2.3;
+  parameter real line_width = 0.02;
+  parameter real rail_width = 0.05;
+  parameter real rout = 1.0e3;
+
+  real x, tk, f, vref_t, code, vl, rising, direct, gstate;
+  real bit4, bit3, bit2, bit1, bit0, calon, holdon, eqon, run, okon;
+
+  analog function real smoothstep;
+    input level, width;
+    real level, width;
+    smoothstep = 0.5 * (1.0 + tanh(level / width));
+  endfunction
+
+  analog function real base;
+    input xt, a, e;
+    real xt, a, e;
+    base = pow(xt, -a) * exp(-e * (1.0 / xt - 1.0));
+  endfunction
+
+  analog begin
+    // The internal states are currents through 1 uS, near the circuit's own currents: at unit
+    // scale, reltol=1e-4 stopped a transient at the controller's first event.
+    gstate = 1e-6;
+    vl = V(vlogic, vss);
+
+    // control lines, each against half the logic rail; the MSB line is active low
+    bit4 = 1.0 - smoothstep(V(trim4, vss) - 0.5 * vl, line_width);
+    bit3 = smoothstep(V(trim3, vss) - 0.5 * vl, line_width);
+    bit2 = smoothstep(V(trim2, vss) - 0.5 * vl, line_width);
+    bit1 = smoothstep(V(trim1, vss) - 0.5 * vl, line_width);
+    bit0 = smoothstep(V(trim0, vss) - 0.5 * vl, line_width);
+    calon = smoothstep(V(cal, vss) - 0.5 * vl, line_width);
+    holdon = smoothstep(V(hold, vss) - 0.5 * vl, line_width);
+    eqon = smoothstep(V(eq, vss) - 0.5 * vl, line_width);
+    code = 16.0 * bit4 + 8.0 * bit3 + 4.0 * bit2 + 2.0 * bit1 + bit0;
+
+    // supply present, and ok once it is high enough and the logic rail is there
+    run = smoothstep(V(vdd, vss) - vdd_run, rail_width);
+    okon = run * smoothstep(V(vdd, vss) - vdd_ok, rail_width) * smoothstep(vl - 0.5, rail_width);
+
+    // offset at the OTA's inputs
+    x = offset + mismatch + step * (code - 16.0);
+
+    // core over temperature
+    tk = $temperature;
+    f = curv_k * (tk / tnom) * base(tk / tnom, curv_ap, curv_ep) - curv_r * base(tk / tnom, curv_af, curv_ef);
+    vref_t = v0 + slope * (tk - tnom) + bow * (tk - tnom - tk * ln(tk / tnom)) + curv * f;
+
+    // supply transfer: a2 w'' + a1 w' + w = u, z = tau w', in the normalised time t / tau
+    // H = b2/a2 + ((b0 - b2/a2) + (b1 - a1 b2/a2) s) / D(s), so no derivative reaches V_REF
+    I(wfilt) <+ gstate * (a2 * tau * ddt(V(zfilt)) + a1 * V(zfilt) + V(wfilt) - (V(vdd, vss) - vdd_nom));
+    I(zfilt) <+ gstate * (V(zfilt) - tau * ddt(V(wfilt)));
+    direct = b2 / a2;
+
+    // the loop's answer to the offset, first order at its own speed
+    // Under hold and cal the OTA is cut from V_REF, which ihold keeps at its mid-code level.
+    I(loop) <+ gstate * (V(loop) - gain * (1.0 - holdon) * (x - offset) + loop_tau * ddt(V(loop)));
+    V(core) <+ run * (vref_t + V(loop))
+      + direct * (V(vdd, vss) - vdd_nom) + (b0 - direct) * V(wfilt) + (b1 - a1 * direct) * V(zfilt);
+    I(vref, vss) <+ (V(vref, vss) - V(core)) / rout;
+
+    // comparator: a first-order decision, cleared towards low while eq is high
+    rising = calon * (1.0 - eqon) * smoothstep(x - half - trip, cmp_width);
+    I(decision) <+ gstate * (V(decision) - rising + cmp_tau * ddt(V(decision)));
+    V(cmp, vss) <+ vl * V(decision);
+    V(ok, vss) <+ vl * okon;
+
+    // supply current
+    I(vdd, vss) <+ run * (iq0 + iq1 * (tk - tnom) + iq2 * (tk - tnom) * (tk - tnom));
+  end
+endmodule

@@ -1,0 +1,237 @@
+"""Bench logic: the controller in d_cosim around the fitted model, case by case, and the reset test.
+
+The fit is bench model's, from the same short transistor runs made again here, since benches
+share no results. --dir with --cases reruns some cases on the fit of an earlier run.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import modelfit  # noqa: E402
+
+ROOT = modelfit.ROOT
+DECKS = ("model_ip", "model_offset", "model_trip")
+NEAR = 0.05        # a threshold case's distance from it, in steps
+READY_BY_US = 160  # ok rises near 7 us; the sequence is 142 cycles
+
+
+class Case:
+    def __init__(self, name, mismatch, times=None, checks=()):
+        self.name = name
+        self.mismatch = mismatch
+        self.times = dict(times or {})
+        self.checks = checks
+
+
+def decisions(params, mismatch):
+    """cmp of each code during cal: the code overshoots the null."""
+    codes = np.arange(32)
+    offset = params["offset"] + mismatch + params["step"] * (codes - 16)
+    return offset > params["half"] + params["trip"]
+
+
+def search(params, mismatch):
+    """The trial codes of a successive-approximation search from mid code, and its result."""
+    high = decisions(params, mismatch)
+    code, trials = 16, []
+    for bit in range(4, -1, -1):
+        trials.append(code)
+        if high[code]:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    return trials, code
+
+
+def null_mismatch(params, code):
+    """The mismatch that puts a code's offset half a step under the threshold."""
+    threshold = params["half"] + params["trip"]
+    return threshold - 0.5 * params["step"] - params["offset"] - params["step"] * (code - 16)
+
+
+def threshold_mismatch(params, code):
+    """The mismatch at which the decision at this code turns."""
+    threshold = params["half"] + params["trip"]
+    return threshold - params["offset"] - params["step"] * (code - 16)
+
+
+def plan(params):
+    step = params["step"]
+    cases = []
+    for code in range(32):
+        cases.append(Case(f"null_{code}", null_mismatch(params, code)))
+    for code in range(1, 32):
+        edge = threshold_mismatch(params, code)
+        cases.append(Case(f"below_threshold_{code}", edge - NEAR * step))
+        cases.append(Case(f"above_threshold_{code}", edge + NEAR * step))
+    cases.append(Case("beyond_range_low", threshold_mismatch(params, 31) - 5 * step))
+    cases.append(Case("beyond_range_high", threshold_mismatch(params, 0) + 5 * step))
+
+    # design review S1: the supply cycled while the clock is stopped, after ready
+    cases.append(Case("ok_cycle_clock_stopped", null_mismatch(params, 21),
+                      {"stop_us": 170, "stop_len_us": 60, "dip_us": 180, "dip_len_us": 10,
+                       "tstop_us": 420},
+                      (("cleared", 186), ("held", 228))))
+    # reset and ok falling in the middle of a search, during the third trial
+    cases.append(Case("rst_mid_search", null_mismatch(params, 9),
+                      {"rst_us": 90, "rst_len_us": 2, "tstop_us": 320},
+                      (("cleared", 91),)))
+    cases.append(Case("ok_falls_mid_search", null_mismatch(params, 26),
+                      {"dip_us": 90, "dip_len_us": 5, "tstop_us": 330},
+                      (("cleared", 93),)))
+    # a new search after a code far from mid has been held
+    cases.append(Case("search_after_held_code", null_mismatch(params, 3),
+                      {"rst_us": 200, "rst_len_us": 2, "tstop_us": 420},
+                      (("ready_held", 195), ("cleared", 201))))
+    return cases
+
+
+def model_card(params, mismatch):
+    values = dict(params, mismatch=mismatch)
+    lines = [".model empref_fit empref_va"]
+    lines += [f"+ {key}={values[key]:.9g}" for key in sorted(values)]
+    return lines
+
+
+def run_case(case, params, run_dir):
+    folder = os.path.join(run_dir, case.name)
+    os.makedirs(folder, exist_ok=True)
+    conditions = modelfit.model_conditions() + model_card(params, case.mismatch)
+    settings = [f".param {key}={value}" for key, value in case.times.items()]
+    deck = modelfit.deck_text("logic_case", None, None, conditions, settings).replace("$ROOT", ROOT)
+    modelfit.run_ngspice(deck, folder, "logic_case")
+    return read_waves(os.path.join(folder, "logic_case.txt"))
+
+
+def read_waves(path):
+    if not os.path.isfile(path):
+        raise modelfit.RunError(f"{path}: missing")
+    with open(path) as handle:
+        names = handle.readline().split()
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise modelfit.RunError(f"{path}: {error}")
+    if table.shape[1] != len(names) or "time" not in names:
+        raise modelfit.RunError(f"{path}: {table.shape} values under {len(names)} names")
+    return {name.replace("v(", "").replace(")", ""): table[:, index] for index, name in enumerate(names)}
+
+
+def level(waves, name, time, vlogic):
+    return np.interp(time, waves["time"], waves[name]) > 0.5 * vlogic
+
+
+def code_at(waves, time, vlogic):
+    lines = [level(waves, f"trim{bit}", time, vlogic) for bit in range(5)]
+    return int((0 if lines[4] else 16) + 8 * lines[3] + 4 * lines[2] + 2 * lines[1] + lines[0])
+
+
+def judge(case, params, waves, vlogic):
+    """Reasons that the case failed, empty when it passed."""
+    failures = []
+    time = waves["time"]
+    end = time[-1] - 0.5e-6
+    trials_expected, final_expected = search(params, case.mismatch)
+
+    # trial codes, read as eq falls at the end of each trial's first cycle
+    eq = waves["eqline"] > 0.5 * vlogic
+    falls = time[1:][eq[:-1] & ~eq[1:]]
+    trials = [code_at(waves, fall + 0.2e-6, vlogic) for fall in falls]
+    if len(trials) < 5:
+        failures.append(f"{len(trials)} trials, expected at least 5")
+    elif trials[-5:] != trials_expected:
+        failures.append(f"last search tried {trials[-5:]}, expected {trials_expected}")
+
+    final = code_at(waves, end, vlogic)
+    if final != final_expected:
+        failures.append(f"ended on code {final}, expected {final_expected}")
+    if not level(waves, "ready", end, vlogic):
+        failures.append("ready low at the end")
+    for line in ("cal", "hold", "eqline"):
+        if level(waves, line, end, vlogic):
+            failures.append(f"{line} high at the end")
+
+    for check, at_us in case.checks:
+        at = at_us * 1e-6
+        if check == "cleared":
+            high = [line for line in ("ready", "cal", "hold", "eqline") if level(waves, line, at, vlogic)]
+            if high or code_at(waves, at, vlogic) != 16:
+                failures.append(f"not cleared at {at_us} us: {', '.join(high) or 'code'} "
+                                f"{code_at(waves, at, vlogic)}")
+        elif check == "held":
+            if level(waves, "ready", at, vlogic) or code_at(waves, at, vlogic) != 16:
+                failures.append(f"with the clock stopped, ready or the code came back by {at_us} us")
+        elif check == "ready_held":
+            if not level(waves, "ready", at, vlogic) or code_at(waves, at, vlogic) != final_expected:
+                failures.append(f"code {final_expected} not held with ready at {at_us} us")
+
+    ready_times = time[waves["ready"] > 0.5 * vlogic]
+    if not case.times and (not len(ready_times) or ready_times[0] > READY_BY_US * 1e-6):
+        failures.append(f"ready not up by {READY_BY_US} us")
+    return failures
+
+
+def reset_test(run_dir):
+    folder = os.path.join(run_dir, "reset")
+    result = subprocess.run(["bash", os.path.join(ROOT, "tools", "logic_reset.sh"), folder],
+                            capture_output=True, text=True)
+    with open(os.path.join(run_dir, "reset.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("reset_unknowns = ")]
+    if result.returncode != 0 or len(lines) != 1:
+        raise modelfit.RunError(f"the Icarus reset test failed (exit {result.returncode}):\n"
+                                + (result.stdout + result.stderr)[-2000:])
+    return int(lines[0].split("=")[1]), [line for line in result.stdout.splitlines()
+                                          if line.startswith("unknown output")]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", help="the run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("--cases", help="comma-separated case names; refits the runs in --dir")
+    args = parser.parse_args(argv)
+    run_dir = args.dir or os.environ.get("SIGNOFF_DIR")
+    vlogic = float(os.environ.get("SIGNOFF_VLOGIC", "1.2"))
+    try:
+        if not run_dir:
+            raise modelfit.RunError("SIGNOFF_DIR is not set: run from signoff, or give --dir")
+        if not args.cases:
+            modelfit.transistor_runs(run_dir, DECKS)
+        params, _ = modelfit.fit_run(run_dir, with_vref=False)
+        modelfit.write_params(params, os.path.join(run_dir, "model_params.spice"))
+
+        cases = plan(params)
+        if args.cases:
+            wanted = args.cases.split(",")
+            cases = [case for case in cases if case.name in wanted]
+        failed = []
+        for case in cases:
+            reasons = judge(case, params, run_case(case, params, run_dir), vlogic)
+            if reasons:
+                failed.append((case.name, reasons))
+
+        unknowns, unknown_lines = (0, []) if args.cases else reset_test(run_dir)
+    except modelfit.RunError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 2
+
+    print(f"step_mv = {1e3 * params['step']:.5g}")
+    print(f"threshold_mv = {1e3 * (params['half'] + params['trip']):.5g}")
+    print(f"cases = {len(cases)}")
+    for name, reasons in failed:
+        print(f"failed case {name}: {'; '.join(reasons)}")
+    print(f"failures = {len(failed)}")
+    for line in unknown_lines:
+        print(line)
+    if not args.cases:
+        print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

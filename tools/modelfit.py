@@ -1,0 +1,380 @@
+"""Bench model: the Verilog-A model fitted from a few transistor runs, then judged against them."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+T0 = 300.15
+
+FIT_TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
+FIT_FREQS = (100.0, 316.2, 1000.0, 3162.3, 10000.0)
+FIT_CODES = (0, 16, 31)
+CHECK_CODES = (8, 24)
+PSRR_BAND = (10.0, 1e5)
+
+# the curvature pair's beta fits at hbt typ (doc/betafit.md): Qc on 2 I_P, Qd on 2 I_Z, r = 3
+CURVATURE = {"k": 2.0, "r": 2.9991, "ap": 0.8128, "ep": 2.6249, "af": 0.8625, "ef": 2.7377}
+
+TRANSISTOR_DECKS = ("model_temp", "model_ip", "model_offset", "model_trip")
+
+
+class RunError(Exception):
+    """A run that failed, or a run file that is missing or does not parse."""
+
+
+# ---- run files ----
+
+def read_table(path, columns):
+    """Rows of a wrdata file with the given number of columns."""
+    if not os.path.isfile(path):
+        raise RunError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != columns:
+                raise RunError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise RunError(f"{path}:{number}: not a number: {line.strip()}")
+    if not rows:
+        raise RunError(f"{path}: empty")
+    return np.array(rows)
+
+
+def read_points(path, keys):
+    """The 'point a = 1 b = 2' lines of a log, each with every key."""
+    if not os.path.isfile(path):
+        raise RunError(f"{path}: missing")
+    points = []
+    with open(path) as handle:
+        for line in handle:
+            if not line.startswith("point "):
+                continue
+            pairs = dict(re.findall(r"(\w+) = (\S+)", line))
+            try:
+                points.append({key: float(pairs[key]) for key in keys})
+            except (KeyError, ValueError):
+                raise RunError(f"{path}: garbled point line: {line.strip()}")
+    if not points:
+        raise RunError(f"{path}: no point lines")
+    return points
+
+
+def temperature_sweep(run_dir, name):
+    """Temperature, V_REF and supply current, sorted, from a two-vector wrdata file."""
+    table = read_table(os.path.join(run_dir, name), 4)
+    # the transistors' two sweeps both start at 27 C
+    temps, first = np.unique(table[:, 0], return_index=True)
+    steps = np.diff(temps)
+    if temps[0] > -40 or temps[-1] < 125 or np.any(np.abs(steps - 1.0) > 1e-6):
+        raise RunError(f"{name}: the sweep does not run from -40 to 125 C in 1 C steps")
+    return temps, table[first, 1], table[first, 3]
+
+
+def transfer(run_dir, name):
+    """Frequency and complex transfer from a wrdata file of its real and imaginary parts."""
+    table = read_table(os.path.join(run_dir, name), 4)
+    return table[:, 0], table[:, 1] + 1j * table[:, 3]
+
+
+def at_points(values, where, wanted, what):
+    found = []
+    for point in wanted:
+        index = int(np.argmin(np.abs(where - point)))
+        if abs(where[index] - point) > 1e-3 * max(1.0, abs(point)):
+            raise RunError(f"{what}: no point at {point}")
+        found.append(values[index])
+    return np.array(found)
+
+
+# ---- the model's equations, as in model/empref.va ----
+
+def curvature_shape(kelvin):
+    x = kelvin / T0
+
+    def base(a, e):
+        return x ** -a * np.exp(-e * (1.0 / x - 1.0))
+
+    c = CURVATURE
+    return c["k"] * x * base(c["ap"], c["ep"]) - c["r"] * base(c["af"], c["ef"])
+
+
+def vref_columns(temps_c):
+    kelvin = np.asarray(temps_c, dtype=float) + 273.15
+    return np.vstack([
+        np.ones_like(kelvin),
+        kelvin - T0,
+        kelvin - T0 - kelvin * np.log(kelvin / T0),
+        curvature_shape(kelvin),
+    ]).T
+
+
+VREF_NAMES = ("v0", "slope", "bow", "curv")
+
+
+def vref_model(params, temps_c):
+    return vref_columns(temps_c) @ np.array([params[name] for name in VREF_NAMES])
+
+
+def psrr_model(params, freqs):
+    s = 2j * np.pi * np.asarray(freqs) * params["tau"]
+    numerator = params["b0"] + params["b1"] * s + params["b2"] * s * s
+    return numerator / (1.0 + params["a1"] * s + params["a2"] * s * s)
+
+
+def offset_model(params, codes):
+    return params["offset"] + params["mismatch"] + params["step"] * (np.asarray(codes) - 16)
+
+
+# ---- fits ----
+
+def fit_vref(temps, vref):
+    """Least squares of the four V_REF terms on the fit temperatures; residual in V."""
+    columns = vref_columns(temps)
+    solution, *_ = np.linalg.lstsq(columns, vref, rcond=None)
+    residual = float(np.max(np.abs(columns @ solution - vref)))
+    return dict(zip(VREF_NAMES, (float(value) for value in solution))), residual
+
+
+def fit_psrr(freqs, response, tau=1.0 / (2.0 * np.pi * 1e3)):
+    """Second-order rational fit, linear in its coefficients (Levy), s normalised by tau."""
+    s = 2j * np.pi * np.asarray(freqs) * tau
+    response = np.asarray(response)
+    rows = np.column_stack([np.ones_like(s), s, s * s, -response * s, -response * s * s])
+    matrix = np.vstack([rows.real, rows.imag])
+    target = np.concatenate([response.real, response.imag])
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    params = {"tau": tau}
+    params.update(zip(("b0", "b1", "b2", "a1", "a2"), (float(value) for value in solution)))
+    if params["a1"] <= 0 or params["a2"] <= 0:
+        raise RunError(f"PSRR fit has an unstable pole pair: a1 {params['a1']:.3g}, a2 {params['a2']:.3g}")
+    return params
+
+
+def fit_offset(codes, offsets, mid_offset):
+    """Step from the codes' offsets by least squares; the offset is the IP's own at mid code.
+
+    offsets are the OTA's in its block rig, whose own mid-code offset differs from the IP's, so
+    the line is fitted through them and then moved to the IP's."""
+    codes = np.asarray(codes, dtype=float)
+    slope, intercept = np.polyfit(codes - 16, offsets, 1)
+    if slope <= 0:
+        raise RunError(f"offset falls with the code (step {1e3 * slope:.3f} mV): the trim acts the wrong way")
+    residual = float(np.max(np.abs(intercept + slope * (codes - 16) - offsets)))
+    return {"step": float(slope), "offset": float(mid_offset), "mismatch": 0.0}, float(intercept), residual
+
+
+def fit_run(run_dir, with_vref=True):
+    """Parameters and the fit's own figures from the transistor files of one run folder."""
+    params, figures = {}, {}
+
+    if with_vref:
+        temps, vref, supply = temperature_sweep(run_dir, "model_temp.txt")
+        fit_vref_points = at_points(vref, temps, FIT_TEMPS, "model_temp.txt")
+        vref_params, residual = fit_vref(np.array(FIT_TEMPS), fit_vref_points)
+        params.update(vref_params)
+        figures["fit_residual_mv"] = 1e3 * residual
+
+        supply_points = at_points(supply, temps, FIT_TEMPS, "model_temp.txt") * 1e-6
+        iq2, iq1, iq0 = np.polyfit(np.array(FIT_TEMPS) + 273.15 - T0, supply_points, 2)
+        params.update(iq0=float(iq0), iq1=float(iq1), iq2=float(iq2))
+
+        freqs, response = transfer(run_dir, "model_psrr.txt")
+        fit_response = at_points(response, freqs, FIT_FREQS, "model_psrr.txt")
+        params.update(fit_psrr(np.array(FIT_FREQS), fit_response))
+
+    # the IP at codes 15, 16 and 17: its own offset and the loop's gain to V_REF
+    ip = {round(point["code"]): point for point in
+          read_points(os.path.join(run_dir, "model_ip.log"), ("code", "x_mv", "vref_v"))}
+    if set(ip) != {15, 16, 17}:
+        raise RunError(f"model_ip.log: codes {sorted(ip)}, expected 15, 16 and 17")
+    gain = (ip[17]["vref_v"] - ip[15]["vref_v"]) / (1e-3 * (ip[17]["x_mv"] - ip[15]["x_mv"]))
+    if gain <= 0:
+        raise RunError(f"V_REF falls as the offset rises (gain {gain:.3g}): the loop's sign is wrong")
+    params["gain"] = float(gain)
+
+    # the OTA in its block rig: offset against code, and the comparator's trip at mid code
+    rig = {round(point["code"]): point for point in
+           read_points(os.path.join(run_dir, "model_offset.log"), ("code", "x_mv", "drift_uv"))}
+    missing = set(FIT_CODES + CHECK_CODES) - set(rig)
+    if missing:
+        raise RunError(f"model_offset.log: no point at codes {sorted(missing)}")
+    offsets = np.array([1e-3 * rig[code]["x_mv"] for code in FIT_CODES])
+    offset_params, rig_mid, residual = fit_offset(FIT_CODES, offsets, 1e-3 * ip[16]["x_mv"])
+    params.update(offset_params)
+    figures["offset_fit_residual_mv"] = 1e3 * residual
+    figures["offset_drift_uv"] = max(abs(rig[code]["drift_uv"]) for code in rig)
+    figures["rig_points"] = {code: 1e-3 * rig[code]["x_mv"] for code in rig}
+    figures["rig_mid"] = rig_mid
+
+    # In the rig the comparator flips at an input of trip_mv, where the offset at the pair is
+    # x(16) + half + trip: the half step is one DAC unit, half of the code step, and what is
+    # left is the comparator's own trip (stage 2, referred to the input).
+    trip = read_points(os.path.join(run_dir, "model_trip.log"), ("trip_mv", "width_mv"))[0]
+    threshold = 1e-3 * trip["trip_mv"] + 1e-3 * rig[16]["x_mv"]
+    params["half"] = 0.5 * params["step"]
+    params["trip"] = threshold - params["half"]
+    figures["trip_width_mv"] = trip["width_mv"]
+    return params, figures
+
+
+def write_params(params, path, name="empref_fit"):
+    # kept to the parameters that the model declares; the mismatch is set per run
+    lines = [f".model {name} empref_va"]
+    for key in sorted(params):
+        lines.append(f"+ {key}={params[key]:.9g}")
+    with open(path, "w") as handle:
+        handle.write("* fitted by tools/modelfit.py from the transistor runs of this folder\n")
+        handle.write("\n".join(lines) + "\n")
+
+
+# ---- runs ----
+
+def deck_text(bench, header, netlist, conditions, settings=()):
+    """A deck from a bench file: its title, the includes that signoff gives, and its body, with
+    settings that override the bench's defaults just before its control section."""
+    with open(os.path.join(ROOT, "benches", bench + ".sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    if settings:
+        if "\n.control\n" not in body:
+            raise RunError(f"benches/{bench}.sp has no control section")
+        body = body.replace("\n.control\n", "\n" + "\n".join(settings) + "\n.control\n", 1)
+    lines = [title]
+    if header:
+        lines.append(f".include {header}")
+    if netlist:
+        lines.append(f".include {netlist}")
+    lines.extend(conditions)
+    return "\n".join(lines) + "\n" + body
+
+
+def run_ngspice(deck, run_dir, name, environment=None):
+    path = os.path.join(run_dir, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    env = dict(os.environ, ROOT=ROOT)
+    env.update(environment or {})
+    with open(os.path.join(run_dir, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run_dir, env=env,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = open(os.path.join(run_dir, name + ".log")).read()
+    if result.returncode != 0 or re.search(r"^(Error|ERROR)\b", text, re.M) \
+            or "simulation(s) aborted" in text or "Timestep too small" in text:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise RunError(f"{name}: ngspice failed (exit {result.returncode})\n{tail}")
+    return text
+
+
+def transistor_runs(run_dir, decks):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RunError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name signoff's header and netlist")
+    for deck in decks:
+        run_ngspice(deck_text(deck, header, netlist, []), run_dir, deck)
+
+
+def model_conditions():
+    """The corner's supply, logic rail, temperature and simulator options, without the kit."""
+    vdd = os.environ.get("SIGNOFF_VDD", "3.3")
+    vlogic = os.environ.get("SIGNOFF_VLOGIC", "1.2")
+    temp = os.environ.get("SIGNOFF_TEMP", "27")
+    lines = [f".param vdd={vdd}", f".param vlogic={vlogic}", f".temp {temp}"]
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        with open(header) as handle:
+            lines += [line.strip() for line in handle if line.lower().startswith(".option")]
+    return lines
+
+
+def largest_difference(temps, values, model_temps, model_values):
+    """The model against the transistors on one temperature grid."""
+    if len(temps) != len(model_temps) or not np.allclose(temps, model_temps):
+        raise RunError("the model's temperature grid differs from the transistors'")
+    return float(np.max(np.abs(np.asarray(model_values) - np.asarray(values))))
+
+
+def compare(run_dir, params, figures):
+    """The model's runs against the transistors': V_REF over the 1 C grid, PSRR, the offset at
+    codes the fit never saw, and the supply current."""
+    temps, vref, supply = temperature_sweep(run_dir, "model_temp.txt")
+    model_temps, model_vref, model_supply = temperature_sweep(run_dir, "model_va_temp.txt")
+    figures["vref_err_mv"] = 1e3 * largest_difference(temps, vref, model_temps, model_vref)
+    figures["iq_err_ua"] = largest_difference(temps, supply, model_temps, model_supply)
+
+    freqs, response = transfer(run_dir, "model_psrr.txt")
+    model_freqs, model_response = transfer(run_dir, "model_va_psrr.txt")
+    if not np.allclose(freqs, model_freqs):
+        raise RunError("the model's frequency grid differs from the transistors'")
+    band = (freqs >= PSRR_BAND[0]) & (freqs <= PSRR_BAND[1])
+    error_db = 20 * np.log10(np.abs(model_response[band]) / np.abs(response[band]))
+    figures["psrr_err_db"] = float(np.max(np.abs(error_db)))
+    figures["psrr_1k_db"] = float(-20 * np.log10(np.abs(at_points(response, freqs, [1000.0], "psrr")[0])))
+    figures["model_psrr_1k_db"] = float(-20 * np.log10(np.abs(at_points(model_response, freqs, [1000.0], "psrr")[0])))
+
+    # the model's offset at a code acts on V_REF through its gain
+    points = {round(point["code"]): point["vref_v"] for point in
+              read_points(os.path.join(run_dir, "model_va.log"), ("code", "vref_v"))}
+    if set(points) != {8, 16, 24}:
+        raise RunError(f"model_va.log: codes {sorted(points)}, expected 8, 16 and 24")
+    rig = figures.pop("rig_points")
+    rig_mid = figures.pop("rig_mid")
+    errors = []
+    for code in CHECK_CODES:
+        model_move = (points[code] - points[16]) / params["gain"]
+        rig_move = rig[code] - rig_mid
+        errors.append(abs(model_move - rig_move))
+        figures[f"offset_code{code}_mv"] = 1e3 * (params["offset"] + model_move)
+    figures["offset_err_mv"] = 1e3 * max(errors)
+    return figures
+
+
+def model_bench(run_dir):
+    transistor_runs(run_dir, TRANSISTOR_DECKS)
+    params, figures = fit_run(run_dir)
+    write_params(params, os.path.join(run_dir, "model_params.spice"))
+    run_ngspice(deck_text("model_va", None, None, model_conditions()), run_dir, "model_va")
+    figures = compare(run_dir, params, figures)
+    return params, figures
+
+
+def print_figures(params, figures):
+    for key in ("step", "half", "trip", "offset"):
+        print(f"{key}_mv = {1e3 * params[key]:.5g}")
+    print(f"gain = {params['gain']:.5g}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.5g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", help="refit the files of a finished run in this folder")
+    args = parser.parse_args(argv)
+    try:
+        if args.dir:
+            params, figures = fit_run(args.dir)
+            write_params(params, os.path.join(args.dir, "model_params.spice"))
+            figures = compare(args.dir, params, figures)
+        else:
+            run_dir = os.environ.get("SIGNOFF_DIR")
+            if not run_dir:
+                raise RunError("SIGNOFF_DIR is not set: run from signoff, or give --dir")
+            params, figures = model_bench(run_dir)
+    except RunError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 2
+    print_figures(params, figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

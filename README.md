@@ -10,7 +10,12 @@ runs the offset search from a 1 MHz clock on a 1.2 V logic rail, through level s
 Everything here is transistor level in ngspice, from hand-written SPICE subcircuits in `cells/`,
 with the controller compiled by Verilator into ngspice's d_cosim. The bipolar core and the OTA's
 input pair are drawn (`tools/layout.py`, `make layout`), and every run of the whole circuit
-simulates their extraction with the other blocks from their schematics.
+simulates their extraction with the other blocks from their schematics. A Verilog-A model of
+the IP (`model/empref.va`, compiled by OpenVAF) is fitted from the transistors by bench model,
+the controller is checked around it by bench logic and in Icarus, and it goes through the kit's
+stock OpenROAD flow (`flow/`).
+
+The integrator's view is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -43,7 +48,8 @@ simulates their extraction with the other blocks from their schematics.
 | vlsense | logic rail present; while it is missing, every lsup output is forced low |
 | refloop, empref | the levels above: the reference loop, and the whole IP's analog part |
 
-The controller's pins and sequence are in `doc/controller.md`, the design review's table is in
+The controller's pins, sequence and checks are in `doc/controller.md`, the model in
+`doc/model.md`, the design review's table is in
 `doc/design_review.rst`, the curvature fit in `doc/betafit.md`, and each design failure met so
 far in `doc/failures.md`.
 
@@ -56,8 +62,10 @@ make sim    # one power-up at typical with calibration: V_REF, start-up time, su
 make test   # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first). It draws the
-core and the OTA pair with KLayout (`make layout`), extracts the core, runs pytest, then runs
+`make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first, and checks that
+ngspice, Verilator, OpenVAF, Icarus, Yosys, OpenROAD with the flow at `$FLOW_HOME`, KLayout and
+signoff are there). It builds the controller and the model, draws the core and the OTA pair
+with KLayout (`make layout`), extracts the core, runs pytest, then runs
 `signoff run` on every configuration in `signoff/`: empref (the whole IP), core and ota_pair
 (each drawn block alone: DRC, LVS, extraction and one row). It needs **signoff**, the project's
 sign-off tool, installed on the machine; signoff runs every bench at every corner and judges each
@@ -79,11 +87,15 @@ Longer records are make targets outside CI:
 | `make vref-sigma` | V_REF sigma split into the residual's and the core's share, and at twice Q1 | `doc/failures.md` |
 | `make crossings` | each block's shortest bench at the specification's crossings | `doc/crossings.md` |
 | `make calibrated-tc` | TC of calibrated mismatch samples | `doc/calibrated_tc.md` |
+| `make model-records` | bench model at tt, then the fitted model's calibration over -18 to 18 mV of mismatch and V_REF against supply and temperature | `doc/model.md` |
 | `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
+| `make flow` | bench flow's script by hand, into build/flowrun | `doc/controller.md` |
+| `make datasheet-plots` | the datasheet's plots from the last `signoff run signoff/empref.toml` (needs matplotlib from PyPI) | `doc/plots/` |
 
 ## Results
 
-From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone, 26 min on 8 cores).
+From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone, CITIME on 8 cores),
+which ends SIGNOFF PASS, as do core and ota_pair. `doc/datasheet.md` gives every row at each corner.
 Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and HBTs), fast_hot (ff,
 3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and the OTA pair as
 extracted from their layout with every other block from its schematic; "with logic" adds the
@@ -107,12 +119,12 @@ not drawn.
 | hbt_vce | <= 1.2 V | 0.580 V | met | startup, slow_cold process at 3.6 V, 125 C | extracted, with logic |
 | psrr | >= 45 dB | 73.4 dB | met | psrr, tt | extracted |
 | pm | >= 55 deg | 86.4 deg | met | loop, fast_hot | extracted |
-| model_vref | <= 1 mV | not built | pending | model (not built), tt | Verilog-A model |
-| logic_bench | 0 cases | not built | pending | logic (not built), no analog corner | RTL |
-| logic_reset | 0 outputs | not built | pending | logic (not built), no analog corner | RTL |
-| flow_violations | 0 | not built | pending | flow (not built), slow and fast timing corners | routed netlist |
-| slack_slow | >= 0 ns | not built | pending | flow (not built), slow timing corner | routed netlist |
-| slack_fast | >= 0 ns | not built | pending | flow (not built), fast timing corner | routed netlist |
+| model_vref | <= 1 mV | 0.218 mV | met | model, tt | model against extracted |
+| logic_bench | 0 cases | 0 of 100 | met | logic, tt (fit at tt, no analog corner in the cases) | RTL in d_cosim around the model |
+| logic_reset | 0 outputs | 0 | met | logic, Icarus | RTL |
+| flow_violations | 0 | 0 | met | flow, stock OpenROAD flow | routed netlist |
+| slack_slow | >= 0 ns | 0.389 ns | met | flow, slow Liberty (1.08 V, 125 C), 5% derate | routed netlist |
+| slack_fast | >= 0 ns | 0.133 ns | met | flow, fast Liberty (1.32 V, -40 C), 5% derate | routed netlist |
 
 The project's own rows, from the design reviews:
 
@@ -136,17 +148,24 @@ The project's own rows, from the design reviews:
 | vlogic_loss_lines | 0 lines | 0 | met | vlloss, every corner | extracted, with logic |
 | lu_b | 0 violations | 0 (worst 2.1 um from a tie) | met | rules, drawn core and pair | GDS |
 | wide_metal_spacing | 0 violations | 0 | met | rules, drawn core and pair | GDS |
+| model_offset | <= 0.25 mV | 0.055 mV | met | model, tt, codes 8 and 24 | model against extracted pair |
 
-The planted circuit fault (a trim DAC LSB drawn as two units, `tests/faults/trim_lsb_double.patch`)
-is caught by trim_bits at every corner. The drawn blocks pass alone:
+Four planted faults are caught in CI's signoff run: a trim DAC LSB drawn as two units
+(`tests/faults/trim_lsb_double.patch`, by trim_bits), the trim DAC's unit reference diode drawn
+with 10 fingers instead of 12 (`tests/faults/trim_unit_diode_10.patch`, by trim_step; every step
+grows by 1.2, and bench model run at tt on a patched copy fits a step of 1.214 against 1.008 mV), the
+controller's trial bit cleared on the wrong comparator sense (`tests/faults/ctrl_cmp_sense.patch`,
+by logic_bench: 100 of 100 cases fail), and, in the core's configuration, one Q8 unit without its
+emitter tab (below). The drawn blocks pass alone:
 
 | configuration | DRC | LVS | row | area |
 |---|---|---|---|---|
 | signoff/core.toml | clean | 273 devices match | vref_core 1.194 to 1.206 V (1.176 to 1.224) | 80.5 x 198.6 um, 15,983 um2 |
 | signoff/ota_pair.toml | clean | 4 devices match | pair_gm_flat 5.4% (10%) | 21.3 x 11.2 um, 238 um2 |
 
-The core's planted layout fault (one Q8 unit without its emitter tab,
-`tests/faults/q8_emitter_open.patch`) is caught by LVS.
+The core's planted layout fault (`tests/faults/q8_emitter_open.patch`) is caught by LVS. The
+controller, placed and routed by the stock flow, has 190 cells before fill on a 108.1 x 108.1 um
+die (2,961 um2 of cells).
 
 In the 20 mismatch samples the search ends on codes 12 to 18, and the offset at the OTA's inputs
 goes from a spread of 1.48 mV sigma before calibration to at most 0.531 mV after it (bench offset,
@@ -162,4 +181,5 @@ samples; the cause and the records are in `doc/failures.md`, and the case is lis
 - The bias cell's npn13G2 collector sits near VBE, lifted to mn6's gate by a PMOS follower. On a
   1 ms supply ramp, though, it follows vdd until the cell has headroom, up to 1.58 V at slow_cold
   with vdd at 1.60 V; that case is listed in `signoff/pending`.
-- numpy, scipy and pytest come from PyPI in `.ci/run`; no other package is used.
+- numpy, scipy and pytest come from PyPI in `.ci/run`. matplotlib, also from PyPI, is used only
+  by `make datasheet-plots`, outside CI.

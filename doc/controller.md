@@ -47,6 +47,42 @@ The decision at the sixth edge reads cmp as it was one cycle earlier, through th
 the comparator has four cycles after eq is released. The half step moves every comparison to a
 mid-step, so the search rounds: it ends on the code whose residual lies within half a step.
 
+## Checks
+
+**Bench logic** (`tools/logicbench.py`) runs the controller in d_cosim around the Verilog-A model
+of the IP (`model/empref.va`), one ngspice run per case. The model's parameters come from the
+same short transistor runs and fit as bench model, made again at the start, since benches share
+no results: the OTA's offset at codes 0, 16 and 31, the comparator's trip at mid code, and the
+IP's own offset at mid code. Each case gives the model an offset of its own (its mismatch), and
+the bench places it from the fitted step, half step and trip. A case passes when the trial codes
+of the last search, read as eq falls, are the ones that a successive-approximation search
+gives for that offset, the search ends on the expected code with ready high and cal, hold and eq
+low, and the case's own checks hold.
+
+| cases | offset | what is checked |
+|---|---|---|
+| null_0 to null_31 | half a step under the threshold at that code | the search ends on it |
+| below_threshold_N, above_threshold_N (N = 1 to 31) | 0.05 step either side of the threshold at code N | ends on N or N - 1 (design review F3) |
+| beyond_range_low, beyond_range_high | 5 steps outside the range | ends on 31 or 0 |
+| ok_cycle_clock_stopped | null at 21 | clock stopped after ready, supply dipped so ok falls: ready, cal, hold and eq low and mid code at once, nothing back before the clock returns, then a whole new search (design review S1) |
+| rst_mid_search | null at 9 | rst_n low for 2 us in the third trial: cleared at once, then a whole new search |
+| ok_falls_mid_search | null at 26 | the supply dips for 5 us in the third trial: the same |
+| search_after_held_code | null at 3 | code 3 held with ready, then rst_n pulsed: the new search starts from mid code |
+
+The bench prints logic.failures and names each failed case with its reasons. The same command
+then runs the reset test in Icarus (`benches/logic_reset_tb.sv`, `tools/logic_reset.sh`). It
+starts with every input and flop unknown, applies rst_n and ok low with the clock still unknown,
+releases them between clock edges, and checks every output bit after reset and at each clock
+cycle through a whole search to ready. logic.reset_unknowns counts the unknown bits.
+
+**Bench flow** (`flow/run.sh`) takes the controller through the kit's stock OpenROAD flow
+(`flow/config.mk`, `flow/constraint.sdc`): repair at the slow and fast corners, a 5% derate on
+cells and nets, the clock at the bench's 1 MHz. rst_n, ok and cmp are asynchronous, so they keep a
+10 ns bound and no hold check. The script counts detailed routing's violations and the antenna
+violations of the final layout, then times the routed design with its SPEF in one OpenROAD
+session for each corner, with that corner's Liberty alone. `make flow` runs it by hand into
+build/flowrun.
+
 ## Simulation
 
 `make ctrl` compiles the controller with its wrapper `rtl/empref_ctrl_cosim.sv` through ngspice's

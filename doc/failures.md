@@ -148,3 +148,36 @@ block testbenches at the typical corner unless the entry says otherwise.
   area divides it by about 1.4. A trim of V_REF itself at 27 C would remove it, but the
   specification's calibration is an offset null at power-up with no reference to trim against.
   Listed in signoff/pending.
+
+## Model, controller checks and flow
+
+- **The IP's offset is not linear in the code at the ends of the range.** The model's first fit
+  took the offset at codes 0, 16 and 31 from the whole IP with the loop closed. Away from the
+  null the loop moves the core with the offset (V_REF fell to 0.74 V at code 0), the pair's
+  operating point follows, and the offset at code 0 came out at 13.8 mV instead of 16. A line
+  through codes 0, 16 and 31 then missed codes 8 and 24 by 1.06 mV. The step now comes from the
+  OTA in bench trimstep's rig, which holds its operating point at every code (0.055 mV off at
+  codes 8 and 24), and only the offset at mid code and the loop's gain come from the whole IP,
+  at codes 15, 16 and 17 (bench model, tt, extracted core and pair).
+- **The model's transient stopped at the controller's first event.** With the project's
+  options (method=gear, reltol=1e-4) every logic case stopped at 1 ns with "timestep too small"
+  on the model's internal node. The model's internal states were written as currents of the
+  size of their voltages, about 1 A, and the supply filter's second state reaches tens of volts
+  on the supply ramp. Written through 1 uS, near the circuit's own currents, every case runs.
+  The supply filter's output also had a derivative term (b2 s^2 over the denominator); it is
+  now split into a direct term and a strictly proper part.
+- **`eq` is an operator in ngspice's expressions.** `wrdata ... v(eq)` stopped with a syntax
+  error. The logic bench's deck names that node eqline.
+- **Icarus 13 does not take `inside`.** The reset test stopped at "inside expressions not
+  supported yet". The two lines of the controller that used it now compare the state with each
+  value, which Verilator and the flow's Yosys read as the same logic.
+- **A clean route leaves the flow's DRC and antenna reports empty.** With no violation the stock
+  flow writes `5_route_drc.rpt` and `drt_antennas.log` with nothing in them, which a missing
+  report would look like. The flow script reads detailed routing's own count from its JSON
+  metrics and runs check_antennas on the final database itself.
+- **The platform's tracks miss the cells' grid.** Its Metal1, Metal3 and Metal5 tracks run at a
+  0.48 um y pitch against rows of 3.78 um. The flow uses 0.48 um in x and 0.42 um in y on
+  Metal1 to Metal5, with a layer adjustment of 0.3 in global routing.
+- **One extraction corner.** The platform's RC rules hold a single model, so the flow's SPEF is
+  nominal and both timing corners read it. The corners therefore differ in their Liberty only,
+  and no worst-case or best-case extraction was run.

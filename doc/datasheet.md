@@ -1,0 +1,246 @@
+# empref datasheet
+
+empref is a 1.2 V bandgap reference for IHP SG13G2, delivered as a hard IP with its offset
+controller. It runs from a 3.0 to 3.6 V supply over -40 to 125 C on about 9.4 uA at 3.3 V and
+27 C. A Kuijk core of npn13G2 transistors sets V_REF, and the base current of an npn13G2 fed a
+PTAT current takes out about half of the core's curvature (exponential curvature compensation).
+A two-stage Miller OTA closes the loop. At every power-up a SystemVerilog controller nulls the
+OTA's offset by a successive-approximation search over a 5-bit trim code, with the OTA as the
+comparator, then closes the loop and holds the code.
+
+V_REF is not buffered. The benches load it with 10 pF and no DC current; an ADC or bias
+generator that draws current from it needs a buffer of its own.
+
+## Pins
+
+The analog part (cell `empref`, `cells/empref.spice`):
+
+| pin | direction | domain | range | function |
+|---|---|---|---|---|
+| vdd | supply | | 3.0 to 3.6 V | analog supply |
+| vss | ground | | 0 V | analog and logic ground |
+| vlogic | supply | | 1.08 to 1.32 V | the controller's rail; while it is missing, every control line is forced low |
+| vref | output | vdd | 1.2 V | reference output, 10 pF load |
+| trim4 to trim0 | input | vlogic | | trim code, trim4 active low: code = {~trim4, trim3..trim0}, all low is code 16 |
+| cal | input | vlogic | | OTA inputs shorted at the core's common mode, output cut from V_REF, half step on |
+| hold | input | vlogic | | ihold into V_REF while the OTA is cut |
+| eq | input | vlogic | | equalises the OTA's first stage at the start of a trial |
+| cmp | output | vlogic | | the OTA's decision during cal |
+| ok | output | vlogic | | the bias runs, vdd is high enough and V_REF is up |
+
+The controller (`rtl/empref_ctrl.sv`, on vlogic) adds clk (1 MHz), rst_n (asynchronous, active
+low) and ready (search done, code held). Its trim, cal, hold and eq outputs and its ok and cmp
+inputs connect to the pins of the same name. `doc/controller.md` has its sequence.
+
+## Operating conditions
+
+| condition | min | typical | max |
+|---|---|---|---|
+| supply vdd | 3.0 V | 3.3 V | 3.6 V |
+| temperature | -40 C | 27 C | 125 C |
+| logic rail vlogic | 1.08 V | 1.2 V | 1.32 V |
+| clock | | 1 MHz | |
+| supply ramp | 10 us | | 1 ms |
+| load on vref | | 10 pF | |
+
+The corners that every row is judged at are tt (tt MOS, typical passives and HBTs, 3.3 V, 27 C,
+vlogic 1.2 V), slow_cold (ss, wcs, 3.0 V, -40 C, 1.08 V) and fast_hot (ff, bcs, 3.6 V, 125 C,
+1.32 V).
+
+## Power-up
+
+The start-up cell kicks the bias and V_REF as the supply rises. ok rises once the bias runs,
+vdd is high enough and the V_REF kick has ended, and the controller then runs its sequence from
+the 1 MHz clock: 40 cycles for the loop to settle at mid code, 4 with hold raised, 24 more with
+cal, five trials of 6 cycles each (eq for the first), 8 to close the loop and 32 for the OTA to
+take the core's current again. ready rises 142 cycles after ok. With a 10 us supply ramp at tt,
+hold is high from 55.5 to 121.5 us, cal from 59.5 to 113.5 us, and ready rises at 153.5 us
+(bench startup, tt, extracted core and OTA pair, with logic).
+
+![power-up](plots/powerup.png)
+
+Start-up time counts from the supply reaching 3.0 V to the later of ready and V_REF's last
+entry into a band of 0.5% around its final value. It is 144.4 us at tt, 158.5 us at slow_cold
+and 140.2 us at fast_hot on the 10 us ramp. On the 1 ms ramp calibration ends before the supply
+reaches 3.0 V at tt and fast_hot (0 us), and 37.5 us after it at slow_cold.
+
+ok falling, or rst_n, clears the controller at once, even with the clock stopped: ready falls,
+the loop closes at mid code, and a whole new search runs once both are high and the clock runs.
+
+## Figures
+
+Every row of the specification, and the project's own rows, at each corner. The table was
+printed by `tools/datasheet_table.py` from the run named below it and pasted here. The netlist
+column names what is simulated: "extracted" is the core and the OTA pair as extracted from
+their layout, with every other block from its schematic; "with logic" adds the controller in
+d_cosim. Where a row has its own conditions (trim_step at -40, 27 and 125 C, say), the range
+over them is given.
+
+| row | limit | tt | slow_cold | fast_hot | bench | netlist |
+|---|---|---|---|---|---|---|
+| tc_typ | <= 25 ppm/C | 5.01 |  |  | tc | extracted |
+| tc_corners | <= 40 ppm/C | 5.01 | 16.45 | 13.85 | tc | extracted |
+| tc_typ_stretch (stretch) | <= 10 ppm/C | 5.01 |  |  | tc | extracted |
+| offset_cal | <= 1.0 mV | 0.02677 to 0.5312 |  |  | offset | extracted, with logic |
+| offset_precal (stretch) | reported | 1.484 |  |  | offset | extracted, with logic |
+| vref_sigma (stretch) | <= 0.004 V | 0.01593 |  |  | offset | extracted, with logic |
+| iq | <= 20 uA | 9.423 |  |  | startup | extracted, with logic |
+| iq_corners | <= 20 uA | 9.423 | 7.282 | 12.79 | startup | extracted, with logic |
+| startup | <= 200 us | 144.4 | 158.5 | 140.2 | startup | extracted, with logic |
+| startup_slow_ramp | <= 200 us | 0 | 37.51 | 0 | startup | extracted, with logic |
+| vref_typ | 1.188 to 1.212 V | 1.199 |  |  | startup | extracted, with logic |
+| vref_corners | 1.176 to 1.224 V | 1.199 | 1.202 | 1.194 | startup | extracted, with logic |
+| hbt_vce | <= 1.2 V | 0.5617 | 0.5798 | 0.545 | startup | extracted, with logic |
+| psrr | >= 45 dB | 73.4 | 74.21 | 74.19 | psrr | extracted |
+| pm | >= 55 deg | 86.81 | 87.39 | 86.41 | loop | extracted |
+| model_vref | <= 1.0 mV | 0.2176 |  |  | model | model against extracted |
+| logic_bench | <= 0 cases | 0 |  |  | logic | RTL around the model |
+| logic_reset | <= 0 outputs | 0 |  |  | logic | RTL around the model |
+| flow_violations | <= 0 violations | 0 |  |  | flow | routed netlist |
+| slack_slow | >= 0 ns | 0.3885 |  |  | flow | routed netlist |
+| slack_fast | >= 0 ns | 0.1328 |  |  | flow | routed netlist |
+| ok_cycle | <= 0 cases | 0 |  |  | ctrl | RTL |
+| cal_nominal | <= 0.5 mV | 0.05027 |  |  | calnom | extracted, with logic |
+| cal_close | >= 1.1 V | 1.127 to 1.171 |  |  | offset | extracted, with logic |
+| cmp_decide | >= 1 decisions | 1 | 1 | 1 | cmpdecide | extracted pair |
+| trim_step | 0.9 to 1.1 mV | 0.972 to 1.068 | 0.9672 to 1.065 | 0.9796 to 1.08 | trimstep | extracted pair |
+| trim_bits | <= 0.25 LSB | 0.02917 to 0.07454 | 0.02938 to 0.07607 | 0.02922 to 0.07367 | trimstep | extracted pair |
+| lu_b | <= 0 violations | 0 |  |  | rules | GDS |
+| wide_metal_spacing | <= 0 violations | 0 |  |  | rules | GDS |
+| vref_settled | <= 0.6 mV | 0 | 0 | 0 | startup | extracted, with logic |
+| vref_settled_samples | <= 0.6 mV | 0 to 0 |  |  | offset | extracted, with logic |
+| hbt_vce_corners | <= 1.2 V | 0.72 | 0.851 | 0.545 | startup | extracted, with logic |
+| bias_pm | >= 55 deg | 71.46 | 75.92 | 63.02 | biasloop | extracted |
+| vlogic_loss | <= 6 mV | 0.563 | 0.43 | 0.204 | vlloss | extracted, with logic |
+| vlogic_loss_lines | <= 0 lines | 0 | 0 | 0 | vlloss | extracted, with logic |
+| trimstep_rails | <= 1 mV | 0 to 0 | 0 to 0 | 0 to 0 | trimstep | extracted pair |
+| trimstep_bias_runs | >= 0.5 V | 0.7612 to 0.8574 | 0.7991 to 0.9023 | 0.726 to 0.8143 | trimstep | extracted pair |
+| cmpdecide_bias_runs | >= 0.5 V | 0.8233 | 0.9006 | 0.7245 | cmpdecide | extracted pair |
+| cmpdecide_rails | <= 1 mV | 0.332 | 0.556 | 0.283 | cmpdecide | extracted pair |
+| model_offset | <= 0.25 mV | 0.0546 |  |  | model | model against extracted |
+
+startup_slow_ramp reads 0 where calibration has ended before the supply reaches 3.0 V.
+
+The plots below are made by `make datasheet-plots` (`tools/datasheet_plots.py`) from the same run,
+except the drawn core (`make layout-png`).
+
+Run: `signoff run signoff/empref.toml` (`make signoff`) of this commit. CI's run of the same commit on a clean clone printed the same figures.
+
+## Calibration
+
+Bench offset runs 20 fixed-seed mismatch samples at tt and 27 C, each a whole power-up with the
+controller (extracted core and OTA pair, with logic):
+
+| figure | before calibration | after calibration |
+|---|---|---|
+| offset at the OTA's inputs, sigma | 1.48 mV | 0.29 mV |
+| offset at the OTA's inputs, worst | 4.16 mV | 0.53 mV (limit 1 mV) |
+| V_REF, mean | 1.2054 V | 1.1982 V |
+| V_REF, sigma | 20.9 mV | 15.9 mV (stretch limit 4 mV) |
+| V_REF, range | 1.1669 to 1.2445 V | 1.1784 to 1.2264 V |
+| codes reached | | 12 to 18 |
+
+![offset before and after calibration](plots/offset_calibration.png)
+
+The residual offset is multiplied by the loop's gain, about 16 mV of V_REF for each mV, and the
+HBTs' area mismatch moves the core itself. `doc/failures.md` ("Stretch rows") splits the V_REF
+sigma into the two.
+
+The calibration trims the OTA's offset only. The TC of six calibrated mismatch samples, with the
+code found at 27 C held over temperature, is 51.6, 67.3, 24.6, 55.0, 60.4 and 20.7 ppm/C (make
+calibrated-tc, bench caltc, tt, schematic), against 5.0 ppm/C for the nominal part. The error
+is PTAT, from the core's HBT mismatch, about 2.8 ppm/C for each mV of V_REF off nominal at
+27 C (`doc/calibrated_tc.md`). Four of the six miss the specification's 25 ppm/C, so the
+specification's TC holds for the nominal part at each corner, not for each part after
+calibration.
+
+## Temperature, supply and frequency
+
+![V_REF against temperature](plots/vref_temperature.png)
+
+![PSRR](plots/psrr.png)
+
+PSRR is 73 to 74 dB at 1 kHz. It falls through 45 dB near 20 kHz and bottoms out at about 32 dB
+near 200 kHz, where the loop no longer holds V_REF.
+
+![loop gain and phase](plots/loop.png)
+
+The loop crosses unity at 39 to 53 kHz with 86 to 87 degrees of margin (bench loop, extracted
+core and OTA pair). The bias cell's own loop has 63 to 76 degrees (bench biasloop).
+
+## Crossings
+
+Each block's shortest bench was also run at the seven crossings of process, supply, temperature
+and passives that the specification's ranges allow (`doc/crossings.md`, schematic). Every row is
+met at every crossing. The narrowest margins there are the PSRR at fast_wcs (58.0 dB) and at
+slow_hot_3v6 (60.3 dB), the bias loop's phase margin at fast_hot_3v0 (63.2 degrees) and the
+start-up at slow_cold (158.5 us). The typical stretch row tc_typ_stretch reads 13.3 to
+16.5 ppm/C there, and binds only at typical.
+
+## HBT stress
+
+Largest collector-emitter voltage of any npn13G2 through power-up, calibration and the settled
+state (bench startup, extracted core and OTA pair, with logic):
+
+| conditions | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| the corner's own supply and temperature, 10 us ramp | 0.720 V | 0.851 V | 0.545 V |
+| 3.6 V and 125 C, 10 us ramp (row hbt_vce) | 0.562 V | 0.580 V | 0.545 V |
+| the corner's own, 1 ms ramp | 1.352 V | 1.575 V | 1.022 V |
+
+On the 1 ms ramp the bias cell's q1 follows vdd until the cell has headroom, below 1.6 V of
+supply and at tens of nA. It is listed as an open item below.
+
+## Area
+
+| block | drawn | size |
+|---|---|---|
+| core (npn13G2 core and its rppd resistors) | yes, DRC and LVS clean | 80.5 x 198.6 um, 15,983 um2 |
+| OTA input pair with dummies | yes, DRC and LVS clean | 21.3 x 11.2 um, 238 um2 |
+| controller | placed and routed by the stock flow | die 108.1 x 108.1 um, 2,961 um2 of cells |
+| curvature term, OTA, trim DAC, bias, start-up, switches, shifters | not drawn | |
+
+![drawn core](core_layout.png)
+
+## Model
+
+`model/empref.va` is a Verilog-A model of the analog part with the same pins, compiled by
+OpenVAF for ngspice. Bench model fits its parameters at tt from a few transistor runs (V_REF at
+-40, 0, 27, 85 and 125 C, the supply's transfer at 100 Hz to 10 kHz, the OTA's offset at codes
+0, 16 and 31, the comparator's trip) and compares it with the extracted transistors elsewhere:
+
+| figure | value | limit |
+|---|---|---|
+| V_REF, model against transistors, -40 to 125 C in 1 C steps | 0.218 mV | 1 mV |
+| V_REF fit residual at its five temperatures | 0.093 mV | |
+| offset at codes 8 and 24, relative to mid code | 0.055 mV | 0.25 mV (own row) |
+| PSRR, 10 Hz to 100 kHz | 0.64 dB | |
+| supply current, -40 to 125 C | 0.004 uA | |
+
+`doc/model.md` gives its equations, what it leaves out, and the records made with it.
+
+## Controller
+
+| check | result | limit |
+|---|---|---|
+| bench logic: 100 cases around the model | 0 failed | 0 |
+| Icarus reset test: outputs unknown after reset and release | 0 | 0 |
+| stock OpenROAD flow: routing and antenna violations | 0 | 0 |
+| worst slack at the slow corner, 5% derate | 0.389 ns | at least 0 |
+| worst slack at the fast corner, 5% derate | 0.133 ns (hold) | at least 0 |
+
+The flow's figures come from `flow/run.sh` (slow 1.08 V 125 C and fast 1.32 V -40 C Liberty,
+1 MHz clock). The controller has 190 cells before fill, 30 of them flops.
+
+## Known limits
+
+These are open and listed in `signoff/pending`:
+
+| item | what is open |
+|---|---|
+| vref_sigma (stretch) | 15.9 mV sigma after calibration against 4 mV. The residual of a search that rounds to half of the 1 mV step gives about 4.2 mV alone, and the core's HBT mismatch the rest. |
+| calibrated_tc | the TC of calibrated mismatch samples is 20.7 to 67.3 ppm/C, four of six above 25 ppm/C |
+| bias/slow_ramp_vce | on a 1 ms supply ramp the bias cell's q1 sees up to 1.58 V at slow_cold before the cell runs |
+| curv/preset_current | the curvature term's power-up preset draws up to 0.19 mA for about 5 us before run rises (tt, 10 us ramp) |
+
+Noise was not simulated. V_REF is unbuffered and has no trim of its own.
