@@ -36,8 +36,8 @@ pending names a part that is not built yet, and stands in signoff/pending.
      - breaks offset_cal
      - A half-step unit in the trim DAC, on during cal only, moves each comparison to a
        mid-step, so the search rounds to within 0.5 mV.
-     - row offset_cal (bench offset, 20 samples); logic-bench cases either side of each
-       threshold pending with the controller's own bench
+     - row offset_cal (bench offset, 20 samples); bench logic's cases 0.05 step either side of
+       each threshold, row logic_bench
    * - F4
      - With out cut from vref, stage 2 trips at its whole current, about five times its
        closed-loop current, and out1 moves by about 50 mV (0.1 to 0.4 mV input-referred, the
@@ -69,7 +69,7 @@ pending names a part that is not built yet, and stands in signoff/pending.
        through a local unit reference at the units' own length, so the step is flat too
        (1.008 to 1.045 mV over temperature and corners).
      - bench trimstep at -40, 27 and 125 C, own row trim_step; TC of calibrated mismatch
-       samples pending with the corners
+       samples recorded by ``make calibrated-tc`` (misses, listed in signoff/pending)
    * - F8
      - At slow_cold the supply pin never crosses 3.0 V through its source resistance; on the
        1 ms ramp calibration can end before 3.0 V; the sequence is about 100 cycles.
@@ -93,8 +93,8 @@ pending names a part that is not built yet, and stands in signoff/pending.
      - ok low clears the controller asynchronously, as rst_n does, and its release passes
        through two flops.
      - bench ctrl cycles ok with the clock stopped in d_cosim, own row ok_cycle, and
-       tests/test_ctrl.py reads the same run; the case joins the controller's logic bench,
-       pending
+       tests/test_ctrl.py reads the same run; bench logic's case ok_cycle_clock_stopped does it
+       around the model, row logic_bench
    * - S2
      - Cancelling the whole 1.7 mV bow takes a curvature term of about -24 mV, which moves by
        -19 and +11 mV at hbt wcs and bcs and uses up the 2% V_REF window.

@@ -94,7 +94,7 @@ Longer records are make targets outside CI:
 
 ## Results
 
-From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone, CITIME on 8 cores),
+From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone, 25 min on 8 cores),
 which ends SIGNOFF PASS, as do core and ota_pair. `doc/datasheet.md` gives every row at each corner.
 Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and HBTs), fast_hot (ff,
 3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and the OTA pair as
