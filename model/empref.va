@@ -1,7 +1,7 @@
 // empref: the whole IP for system simulation, with the pins of cells/empref.spice
 //
-// The defaults are bench model's fit at tt. OpenVAF is continuous-time only, so every line is
-// read through a smooth function of its voltage.
+// The defaults of the fitted parameters are bench model's fit at tt. OpenVAF is continuous-time
+// only, so every line is read through a smooth function of its voltage.
 
 `include "constants.vams"
 `include "disciplines.vams"

@@ -91,17 +91,10 @@ def plan(params):
     return cases
 
 
-def model_card(params, mismatch):
-    values = dict(params, mismatch=mismatch)
-    lines = [".model empref_fit empref_va"]
-    lines += [f"+ {key}={values[key]:.9g}" for key in sorted(values)]
-    return lines
-
-
 def run_case(case, params, run_dir):
     folder = os.path.join(run_dir, case.name)
     os.makedirs(folder, exist_ok=True)
-    conditions = modelfit.model_conditions() + model_card(params, case.mismatch)
+    conditions = modelfit.model_conditions() + modelfit.model_card(dict(params, mismatch=case.mismatch))
     settings = [f".param {key}={value}" for key, value in case.times.items()]
     deck = modelfit.deck_text("logic_case", None, None, conditions, settings).replace("$ROOT", ROOT)
     modelfit.run_ngspice(deck, folder, "logic_case")

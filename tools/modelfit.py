@@ -227,14 +227,15 @@ def fit_run(run_dir, with_vref=True):
     return params, figures
 
 
-def write_params(params, path, name="empref_fit"):
-    # kept to the parameters that the model declares; the mismatch is set per run
-    lines = [f".model {name} empref_va"]
-    for key in sorted(params):
-        lines.append(f"+ {key}={params[key]:.9g}")
+def model_card(params, name="empref_fit"):
+    """The .model card of the Verilog-A model; params holds only parameters that it declares."""
+    return [f".model {name} empref_va"] + [f"+ {key}={params[key]:.9g}" for key in sorted(params)]
+
+
+def write_params(params, path):
     with open(path, "w") as handle:
         handle.write("* fitted by tools/modelfit.py from the transistor runs of this folder\n")
-        handle.write("\n".join(lines) + "\n")
+        handle.write("\n".join(model_card(params)) + "\n")
 
 
 # ---- runs ----

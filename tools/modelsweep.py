@@ -171,7 +171,7 @@ def summarise_sweep(figures):
 def supply_temperature(params, out_dir):
     run_dir = os.path.join(out_dir, "supply_temp")
     os.makedirs(run_dir, exist_ok=True)
-    conditions = modelfit.model_conditions() + logicbench.model_card(params, 0.0)
+    conditions = modelfit.model_conditions() + modelfit.model_card(dict(params, mismatch=0.0))
     modelfit.run_ngspice(modelfit.deck_text("model_sweep", None, None, conditions), run_dir, "model_sweep")
     table = modelfit.read_table(os.path.join(run_dir, "model_sweep.txt"), 3)
     figures = supply_figures(table)
