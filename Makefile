@@ -38,8 +38,8 @@ KLAYOUT_TECH = $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout
 
 layout: build/gds/core.gds build/gds/ota_pair.gds
 
-build/gds/core.gds build/gds/ota_pair.gds &: tools/layout.py cells/core.spice
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r tools/layout.py
+build/gds/core.gds build/gds/ota_pair.gds &: layout/layout.py cells/core.spice
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/layout.py
 
 # The core's extraction for the whole-circuit benches: Magic's netlist with its sub-fF coupling
 # capacitors moved to ground (tools/lumpcaps.py says why)
@@ -50,7 +50,7 @@ build/extracted/core_lumped.spice: build/gds/core.gds tools/lumpcaps.py
 	$(PYTHON) tools/lumpcaps.py build/extracted/core.spice $@
 
 layout-png: layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r tools/layout_png.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/layout_png.py
 
 # one power-up at typical, with calibration
 sim: ctrl model layout extraction
@@ -125,7 +125,7 @@ model-records: ctrl model layout extraction
 	mkdir -p build/records
 	set -o pipefail; signoff sim signoff/empref.toml model --corner tt --out build/records/model \
 		| tee build/records/model.txt
-	set -o pipefail; SPICE_USERINIT_DIR=$(CURDIR)/build/records/model/spice $(PYTHON) tools/modelsweep.py \
+	set -o pipefail; SPICE_USERINIT_DIR=$(CURDIR)/build/records/model/spice $(PYTHON) model/modelsweep.py \
 		build/records/model/spec/model/tt build/records/model_sweep | tee build/records/model_sweep.txt
 
 # each block's shortest bench at the specification's crossings of process, supply and temperature,

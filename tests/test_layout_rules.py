@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import rules_layouts as cases  # noqa: E402
 
-TOOL = ROOT / "tools" / "layout_rules.py"
+TOOL = ROOT / "layout" / "layout_rules.py"
 FIGURES = ["lu_b_worst_um", "lu_b_violations", "space_worst_margin_um", "space_violations"]
 
 

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import logicbench  # noqa: E402
 import modelfit  # noqa: E402
 import modelsweep  # noqa: E402

@@ -1,10 +1,10 @@
-# Picture of the drawn core for doc/core_layout.png; run by make layout-png
+# Picture of the drawn core for layout/core_layout.png; run by make layout-png
 import os
 
 import pya
 
 source = os.environ.get("LAYOUT_GDS", "build/gds/core.gds")
-target = os.environ.get("LAYOUT_PNG", "doc/core_layout.png")
+target = os.environ.get("LAYOUT_PNG", "layout/core_layout.png")
 if not os.path.exists(source):
     # klayout -zz would end a SystemExit with status 0
     raise RuntimeError("%s is missing, run make layout first" % source)

@@ -234,7 +234,7 @@ def model_card(params, name="empref_fit"):
 
 def write_params(params, path):
     with open(path, "w") as handle:
-        handle.write("* fitted by tools/modelfit.py from the transistor runs of this folder\n")
+        handle.write("* fitted by model/modelfit.py from the transistor runs of this folder\n")
         handle.write("\n".join(model_card(params)) + "\n")
 
 

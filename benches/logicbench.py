@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import modelfit  # noqa: E402
 
 ROOT = modelfit.ROOT
@@ -171,7 +171,7 @@ def judge(case, params, waves, vlogic):
 
 def reset_test(run_dir):
     folder = os.path.join(run_dir, "reset")
-    result = subprocess.run(["bash", os.path.join(ROOT, "tools", "logic_reset.sh"), folder],
+    result = subprocess.run(["bash", os.path.join(ROOT, "benches", "logic_reset.sh"), folder],
                             capture_output=True, text=True)
     with open(os.path.join(run_dir, "reset.log"), "w") as log:
         log.write(result.stdout + result.stderr)

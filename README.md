@@ -9,7 +9,7 @@ runs the offset search from a 1 MHz clock on a 1.2 V logic rail, through level s
 
 Everything here is transistor level in ngspice, from hand-written SPICE subcircuits in `cells/`,
 with the controller compiled by Verilator into ngspice's d_cosim. The bipolar core and the OTA's
-input pair are drawn (`tools/layout.py`, `make layout`), and every run of the whole circuit
+input pair are drawn (`layout/layout.py`, `make layout`), and every run of the whole circuit
 simulates their extraction with the other blocks from their schematics. A Verilog-A model of
 the IP (`model/empref.va`, compiled by OpenVAF) is fitted from the transistors by bench model,
 the controller is checked around it by bench logic and in Icarus, and it goes through the kit's
@@ -88,7 +88,7 @@ Longer records are make targets outside CI:
 | `make crossings` | each block's shortest bench at the specification's crossings | `doc/crossings.md` |
 | `make calibrated-tc` | TC of calibrated mismatch samples | `doc/calibrated_tc.md` |
 | `make model-records` | bench model at tt, then the fitted model's calibration over -18 to 18 mV of mismatch and V_REF against supply and temperature | `doc/model.md` |
-| `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
+| `make layout-png` | the picture of the drawn core | `layout/core_layout.png` |
 | `make flow` | bench flow's script by hand, into build/flowrun | `doc/controller.md` |
 | `make datasheet-plots` | the datasheet's plots from the last `signoff run signoff/empref.toml` (needs matplotlib from PyPI) | `doc/plots/` |
 

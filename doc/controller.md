@@ -49,7 +49,7 @@ mid-step, so the search rounds: it ends on the code whose residual lies within h
 
 ## Checks
 
-**Bench logic** (`tools/logicbench.py`) runs the controller in d_cosim around the Verilog-A model
+**Bench logic** (`benches/logicbench.py`) runs the controller in d_cosim around the Verilog-A model
 of the IP (`model/empref.va`), one ngspice run per case. The model's parameters come from the
 same short transistor runs and fit as bench model, made again at the start, since benches share
 no results: the OTA's offset at codes 0, 16 and 31, the comparator's trip at mid code, and the
@@ -70,7 +70,7 @@ low, and the case's own checks hold.
 | search_after_held_code | null at 3 | code 3 held with ready, then rst_n pulsed: the new search starts from mid code |
 
 The bench prints logic.failures and names each failed case with its reasons. The same command
-then runs the reset test in Icarus (`benches/logic_reset_tb.sv`, `tools/logic_reset.sh`). It
+then runs the reset test in Icarus (`benches/logic_reset_tb.sv`, `benches/logic_reset.sh`). It
 starts with every input and flop unknown, applies rst_n and ok low with the clock still unknown,
 releases them between clock edges, and checks every output bit after reset and at each clock
 cycle through a whole search to ready. logic.reset_unknowns counts the unknown bits.

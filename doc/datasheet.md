@@ -200,7 +200,7 @@ supply and at tens of nA. It is listed as an open item below.
 | controller | placed and routed by the stock flow | die 108.1 x 108.1 um, 2,961 um2 of cells |
 | curvature term, OTA, trim DAC, bias, start-up, switches, shifters | not drawn | |
 
-![drawn core](core_layout.png)
+![drawn core](../layout/core_layout.png)
 
 ## Model
 

@@ -1,7 +1,7 @@
 # Verilog-A model
 
 `model/empref.va` models the whole IP, with the pins of `cells/empref.spice`. `make model`
-compiles it with OpenVAF to `build/osdi/empref.osdi`. Bench model (`tools/modelfit.py`) takes its
+compiles it with OpenVAF to `build/osdi/empref.osdi`. Bench model (`model/modelfit.py`) takes its
 parameters from a few transistor runs at a corner, writes them as a `.model empref_fit empref_va`
 card (`model_params.spice` in the run folder), and then compares the model with the transistors
 on points that the fit did not use. Records too long for the transistors run on that card.
@@ -76,7 +76,7 @@ and pair extracted, against the model with this card):
 
 ## Calibration over a dense mismatch sweep
 
-`make model-records` then runs `tools/modelsweep.py build/records/model/spec/model/tt
+`make model-records` then runs `model/modelsweep.py build/records/model/spec/model/tt
 build/records/model_sweep`. For each mismatch from -18.0 to +18.0 mV in 0.1 mV steps (361 cases)
 it runs one `benches/logic_case.sp`: the controller in d_cosim around the model with the card
 above and that mismatch, a 10 us supply ramp to 3.3 V, reset released at 1 us and a 1 MHz clock,
