@@ -12,11 +12,12 @@ rt3 t3 vss 1k
 rt2 t2 vss 1k
 rt1 t1 vss 1k
 rt0 t0 vss 1k
+rth th vss 1k
 rcal cal vss 1k
 rhold hold vss 1k
 req eq vss 1k
 
-xref vdd vss vref vref t4 t3 t2 t1 t0 cal hold eq out ok pb bfo bfi refloop
+xref vdd vss vref vref t4 t3 t2 t1 t0 th cal hold eq out ok pb bfo bfi refloop
 cload vref 0 10p
 
 * the break: a series voltage and a shunt current, each driven alone

@@ -1,6 +1,6 @@
 * empref power-up with calibration: offset at the OTA's inputs before and after, V_REF, code
 .include $ROOT/benches/powerup.inc
-.save v(vref) v(hold) v(cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(vref) v(hold) v(cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh)
 .save v(xdut.xloop.inp) v(xdut.xloop.inn)
 
 .control
@@ -40,7 +40,8 @@ echo vref_drift_mv = $&vref_drift_mv
 meas tran t_close when v(cal)=$&half fall=1
 meas tran vref_close_min_v min v(vref) from=$&t_close to=$&tstop
 
-let code = (v(trim4) lt $&half) * 16 + (v(trim3) gt $&half) * 8 + (v(trim2) gt $&half) * 4
-let code = code + (v(trim1) gt $&half) * 2 + (v(trim0) gt $&half)
+* the code in half steps, mid code 32
+let code = (v(trim4) lt $&half) * 32 + (v(trim3) gt $&half) * 16 + (v(trim2) gt $&half) * 8
+let code = code + (v(trim1) gt $&half) * 4 + (v(trim0) gt $&half) * 2 + (v(trimh) gt $&half)
 meas tran trim_code find code at=$&post_to
 .endc

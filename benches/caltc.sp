@@ -26,9 +26,9 @@ xbok ok_buf ok vlogic vss sg13g2_buf_1
 
 abin [cmp_buf ok_buf rst_buf clk_buf] [dcmp dok drst dclk] tologic
 .model tologic adc_bridge in_low={0.45*vlogic} in_high={0.55*vlogic}
-actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0] empref_ctrl
+actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] empref_ctrl
 .model empref_ctrl d_cosim simulation="$ROOT/build/ctrl/empref_ctrl_cosim.so"
-about [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0] [ready ctl_eq ctl_hold ctl_cal ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0] fromlogic
+about [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] [ready ctl_eq ctl_hold ctl_cal ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0 ctl_th] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
 xbcal cal ctl_cal vlogic vss sg13g2_buf_1
 xbhold hold ctl_hold vlogic vss sg13g2_buf_1
@@ -42,26 +42,30 @@ xbt3 buf3 ctl_t3 vlogic vss sg13g2_buf_1
 xbt2 buf2 ctl_t2 vlogic vss sg13g2_buf_1
 xbt1 buf1 ctl_t1 vlogic vss sg13g2_buf_1
 xbt0 buf0 ctl_t0 vlogic vss sg13g2_buf_1
+xbth bufh ctl_th vlogic vss sg13g2_buf_1
 rbuf4 buf4 trim4 1
 rbuf3 buf3 trim3 1
 rbuf2 buf2 trim2 1
 rbuf1 buf1 trim1 1
 rbuf0 buf0 trim0 1
+rbufh bufh trimh 1
 vcode4 code4 0 0
 vcode3 code3 0 0
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
+vcodeh codeh 0 0
 rcode4 code4 trim4 1g
 rcode3 code3 trim3 1g
 rcode2 code2 trim2 1g
 rcode1 code1 trim1 1g
 rcode0 code0 trim0 1g
+rcodeh codeh trimh 1g
 
-xdut vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 cal hold eq cmp ok empref
+xdut vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eq cmp ok empref
 cload vref 0 10p
 
-.save v(vref) v(ready) v(hold) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(vref) v(ready) v(hold) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh)
 
 .control
 let ramp = @vramp[dc] * 1u
@@ -85,8 +89,9 @@ meas tran line3 find v(trim3) at=$&tlast
 meas tran line2 find v(trim2) at=$&tlast
 meas tran line1 find v(trim1) at=$&tlast
 meas tran line0 find v(trim0) at=$&tlast
-let code = (line4 lt half) * 16 + (line3 gt half) * 8 + (line2 gt half) * 4
-let code = code + (line1 gt half) * 2 + (line0 gt half)
+meas tran lineh find v(trimh) at=$&tlast
+let code = (line4 lt half) * 32 + (line3 gt half) * 16 + (line2 gt half) * 8
+let code = code + (line1 gt half) * 4 + (line0 gt half) * 2 + (lineh gt half)
 echo trim_code = $&code
 
 * vectors stay with their plot, so what the later analyses need is kept in variables
@@ -100,6 +105,8 @@ let level = (line1 gt half) * vlogic
 set level1 = $&level
 let level = (line0 gt half) * vlogic
 set level0 = $&level
+let level = (lineh gt half) * vlogic
+set levelh = $&level
 set vref_tran_pre = $&vref_pre
 set vref_tran_end = $&vref_end
 
@@ -113,11 +120,13 @@ alter rbuf3 = 1g
 alter rbuf2 = 1g
 alter rbuf1 = 1g
 alter rbuf0 = 1g
+alter rbufh = 1g
 alter rcode4 = 1k
 alter rcode3 = 1k
 alter rcode2 = 1k
 alter rcode1 = 1k
 alter rcode0 = 1k
+alter rcodeh = 1k
 
 * before calibration: mid code, all lines low
 op
@@ -133,6 +142,7 @@ alter vcode3 dc = $level3
 alter vcode2 dc = $level2
 alter vcode1 dc = $level1
 alter vcode0 dc = $level0
+alter vcodeh dc = $levelh
 op
 let vref_cal_v = v(vref)
 echo vref_cal_v = $&vref_cal_v

@@ -35,6 +35,7 @@ rt3 t3 0 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
+rth th 0 1k
 veqshape eqshape 0 pwl(0 0 {first} 0 {first+10n} 1 {first+1u} 1 {first+1.01u} 0
 + {first+6u} 0 {first+6.01u} 1 {first+7u} 1 {first+7.01u} 0
 + {first+12u} 0 {first+12.01u} 1 {first+13u} 1 {first+13.01u} 0)
@@ -52,7 +53,7 @@ bin drive 0 v=v(cm)+trip+search*v(ramp)+(1-search)*v(decide)
 rin drive inp 1k
 
 * the OTA with its switches, vref loaded like the core and held by ihold
-xdut vdd 0 inp inn out vref pb pz nz cal eq t4 t3 t2 t1 t0 ota
+xdut vdd 0 inp inn out vref pb pz nz cal eq t4 t3 t2 t1 t0 th ota
 xsw vdd 0 cm cm swinp swinn out vref pb pz np nz cal hold calsw
 rcore vref 0 380k
 cref vref 0 10p

@@ -23,6 +23,7 @@ rt3 t3 0 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
+rth th 0 1k
 req eq 0 1k
 
 * input from -3 to +3 mV and back, 0.04 mV a microsecond
@@ -32,7 +33,7 @@ rcm cm inn 1k
 bin drive 0 v=v(cm)+v(ramp)
 rin drive inp 1k
 
-xdut vdd 0 inp inn out vref pb pz nz cal eq t4 t3 t2 t1 t0 ota
+xdut vdd 0 inp inn out vref pb pz nz cal eq t4 t3 t2 t1 t0 th ota
 xsw vdd 0 cm cm swinp swinn out vref pb pz np nz cal hold calsw
 rcore vref 0 380k
 cref vref 0 10p

@@ -33,18 +33,19 @@ xbok ok_buf ok vlogic vss sg13g2_buf_1
 * controller: inputs and outputs are one vector each, listed MSB first
 abin [cmp_buf ok_buf rst_buf clk_buf] [dcmp dok drst dclk] tologic
 .model tologic adc_bridge in_low={0.45*vlogic} in_high={0.55*vlogic}
-actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0] empref_ctrl
+actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] empref_ctrl
 .model empref_ctrl d_cosim simulation="$ROOT/build/ctrl/empref_ctrl_cosim.so"
-about [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0] [ready ctl_eq ctl_hold ctl_cal ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0] fromlogic
+about [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] [ready ctl_eq ctl_hold ctl_cal ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0 ctl_th] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
 xbt4 trim4 ctl_t4 vlogic vss sg13g2_buf_1
 xbt3 trim3 ctl_t3 vlogic vss sg13g2_buf_1
 xbt2 trim2 ctl_t2 vlogic vss sg13g2_buf_1
 xbt1 trim1 ctl_t1 vlogic vss sg13g2_buf_1
 xbt0 trim0 ctl_t0 vlogic vss sg13g2_buf_1
+xbth trimh ctl_th vlogic vss sg13g2_buf_1
 xbcal cal ctl_cal vlogic vss sg13g2_buf_1
 xbhold hold ctl_hold vlogic vss sg13g2_buf_1
 xbeq eq ctl_eq vlogic vss sg13g2_buf_1
 
-xdut vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 cal hold eq cmp ok empref
+xdut vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eq cmp ok empref
 cload vref 0 10p

@@ -1,7 +1,7 @@
 * empref start-up: supply ramp, calibration, settling, supply current and HBT stress
 .param ramp_us=10 run_us=400 vlogic_off_us=1e6
 .include $ROOT/benches/powerup.inc
-.save v(vref) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup) v(vdd) v(hold) v(cal)
+.save v(vref) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh) i(vsup) v(vdd) v(hold) v(cal)
 .save v(xdut.xloop.a) v(xdut.xloop.xcore.e8) v(xdut.xloop.xcurv.cc) v(xdut.xloop.xcurv.cd) v(xdut.xloop.xbias.qc)
 
 .control
@@ -13,7 +13,7 @@ tran 500n $&tstop
 * the power-up waveform, for the datasheet
 set wr_singlescale
 set wr_vecnames
-wrdata startup_wave.txt v(vdd) v(vref) v(hold) v(cal) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata startup_wave.txt v(vdd) v(vref) v(hold) v(cal) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh)
 
 * V_REF must have settled: its drift over the last 100 us
 let drift_from = tstop - 100u
@@ -62,7 +62,8 @@ foreach collector xdut.xloop.a xdut.xloop.xcore.e8 xdut.xloop.xcurv.cc xdut.xloo
 end
 echo vce_max_v = $&vce_max_v
 
-let code = (v(trim4) lt $&half) * 16 + (v(trim3) gt $&half) * 8 + (v(trim2) gt $&half) * 4
-let code = code + (v(trim1) gt $&half) * 2 + (v(trim0) gt $&half)
+* the code in half steps, mid code 32
+let code = (v(trim4) lt $&half) * 32 + (v(trim3) gt $&half) * 16 + (v(trim2) gt $&half) * 8
+let code = code + (v(trim1) gt $&half) * 4 + (v(trim0) gt $&half) * 2 + (v(trimh) gt $&half)
 meas tran trim_code find code at=$&tlast
 .endc

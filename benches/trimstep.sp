@@ -35,13 +35,14 @@ rt3 t3src t3 1k
 rt2 t2src t2 1k
 rt1 t1src t1 1k
 rt0 t0src t0 1k
+rth th 0 1k
 
 * follower with gain 2, loaded like the core
 * inp sits at the core's common mode so the pair runs at its own operating point. The output
 * is the node that start-up kicks, as vref is in the IP.
 vcm cm 0 0.6
 rcm cm inp 1k
-xdut vdd 0 inp inn vref vref pb pz nz cal eq t4 t3 t2 t1 t0 ota
+xdut vdd 0 inp inn vref vref pb pz nz cal eq t4 t3 t2 t1 t0 th ota
 rtop vref inn 1Meg
 rbottom inn 0 1Meg
 rload vref 0 330k

@@ -2,7 +2,7 @@
 .param ramp_us=10 run_us=300 vlogic_off_us=95
 .include $ROOT/benches/powerup.inc
 .save v(vref) v(hold) v(cal) v(vlogic)
-.save v(xdut.calh) v(xdut.holdh) v(xdut.eqh) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
+.save v(xdut.calh) v(xdut.holdh) v(xdut.eqh) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.th)
 
 .control
 let ramp = @vramp[dc] * 1u
@@ -23,7 +23,7 @@ meas tran hold_at_loss find v(xdut.holdh) at=$&before_off
 * after: every shifted line low (mid code, loop closed) and V_REF back at its mid-code value
 let tlast = tstop - 1u
 let lines_high = 0
-foreach line xdut.calh xdut.holdh xdut.eqh xdut.t4 xdut.t3 xdut.t2 xdut.t1 xdut.t0
+foreach line xdut.calh xdut.holdh xdut.eqh xdut.t4 xdut.t3 xdut.t2 xdut.t1 xdut.t0 xdut.th
   meas tran level find v($line) at=$&tlast
   if level > @vsupval[dc] / 2
     let lines_high = lines_high + 1

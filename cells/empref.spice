@@ -1,17 +1,18 @@
 * empref: the whole IP's analog part, with the level shifters to and from the controller's rail
-.subckt empref vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 cal hold eq cmp ok
+.subckt empref vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eq cmp ok
 xup4 vdd vlogic vss trim4 t4 lost lsup
 xup3 vdd vlogic vss trim3 t3 lost lsup
 xup2 vdd vlogic vss trim2 t2 lost lsup
 xup1 vdd vlogic vss trim1 t1 lost lsup
 xup0 vdd vlogic vss trim0 t0 lost lsup
+xuphalf vdd vlogic vss trimh th lost lsup
 xupc vdd vlogic vss cal calh lost lsup
 xuph vdd vlogic vss hold holdh lost lsup
 xupe vdd vlogic vss eq eqh lost lsup
 xdnc vdd vlogic vss out cmp lsdn
 xdno vdd vlogic vss okh ok lsdn
 
-xloop vdd vss vref vref t4 t3 t2 t1 t0 calh holdh eqh out okh pb bfb bfb refloop
+xloop vdd vss vref vref t4 t3 t2 t1 t0 th calh holdh eqh out okh pb bfb bfb refloop
 xvls vdd vss vlogic pb lost vlsense
 
 * control lines run from the shifters at the IP's edge to the OTA and switches

@@ -1,6 +1,6 @@
 * Two-stage Miller OTA with offset trim, the reference loop's amplifier
 
-.subckt ota vdd vss inp inn out vref pb pz nz cal eq t4 t3 t2 t1 t0
+.subckt ota vdd vss inp inn out vref pb pz nz cal eq t4 t3 t2 t1 t0 th
 
 * cal complement
 xinvcp calb cal vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum, static logic
@@ -15,8 +15,8 @@ xpair tail out1 diode inp inn ota_pair
 xload2 diode diode vss vss sg13_hv_nmos w=4u l=10u ; 40 um2 and gm/Id near 10 keep its share of the offset near 0.5 mV
 xload1 out1 diode vss vss sg13_hv_nmos w=4u l=10u ; twin of xload2
 
-* trim, half step on during cal
-xtrim vdd vss nz out1 diode t4 t3 t2 t1 t0 cal trimdac
+* trim, quarter step on during cal
+xtrim vdd vss nz out1 diode t4 t3 t2 t1 t0 th cal trimdac
 
 * stage 2
 xstage2 out out1 vss vss sg13_hv_nmos w=2.5u l=1u ; balances out1 near the diode voltage at about 2 uA, small for a quick comparator

@@ -1,10 +1,10 @@
 * empref reference loop: bias, start-up, OTA, calibration switches, core and curvature term
 * vfb is the core's top and bfi the bias loop's follower gate; empref ties them to vref and bfo,
 * and the loop benches break the loops there
-.subckt refloop vdd vss vref vfb t4 t3 t2 t1 t0 cal hold eq out ok pb bfo bfi
+.subckt refloop vdd vss vref vfb t4 t3 t2 t1 t0 th cal hold eq out ok pb bfo bfi
 xbias vdd vss pb pz np nz kick bfo bfi bias
 xstart vdd vss kick pb vref ok preset startup
-xota vdd vss inp inn out vref pb pz nz cal eq t4 t3 t2 t1 t0 ota
+xota vdd vss inp inn out vref pb pz nz cal eq t4 t3 t2 t1 t0 th ota
 xsw vdd vss a b inp inn out vref pb pz np nz cal hold calsw
 xcore vfb t a b vss core
 xcurv vdd vss pb pz t preset curv

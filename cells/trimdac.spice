@@ -1,6 +1,6 @@
 * Offset trim DAC, binary unit sinks from I_Z steered onto the OTA load
 
-.subckt trimdac vdd vss nz d1 d2 t4 t3 t2 t1 t0 half
+.subckt trimdac vdd vss nz d1 d2 t4 t3 t2 t1 t0 th cal
 
 * complements
 xinv4p t4b t4 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum, static logic
@@ -13,8 +13,10 @@ xinv1p t1b t1 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
 xinv1n t1b t1 vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
 xinv0p t0b t0 vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
 xinv0n t0b t0 vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
-xinvhp halfb half vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
-xinvhn halfb half vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
+xinvhp thb th vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
+xinvhn thb th vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
+xinvcp calb cal vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum
+xinvcn calb cal vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
 
 * local unit reference
 * The units copy a 12-finger diode of their own length. Mirrored straight from the l=4u rail
@@ -34,7 +36,10 @@ xunit2 u2 unit vss vss sg13_hv_nmos w=2u l=40u ng=4 ; 4 units
 xunit1 u1 unit vss vss sg13_hv_nmos w=1u l=40u ng=2 ; 2 units
 xunit0 u0 unit vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; 1 unit
 xunitf uf unit vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; 1 unit, fixed
-xunith uh unit vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; 1 unit, half step
+xunith uh unit vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; 1 unit, half bit
+* two unit fingers in series carry half a unit
+xunitq1 uq unit uqs vss sg13_hv_nmos w=0.5u l=40u ng=1 ; half a unit, quarter step
+xunitq2 uqs unit vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; lower finger of the pair
 
 * steering, a unit on d1 raises the output
 * The MSB line is active low, so t4 low puts its 16 units on d1.
@@ -52,8 +57,12 @@ xsw0b d2 t0b u0 vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
 * fixed unit on d2 centres the code range on c = 16
 xswf d2 vdd uf vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a, always on
 
-* half step on d2 during cal, dumped to vdd otherwise so the unit never leaves saturation
-xswha d2 half uh vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
-xswhb vdd halfb uh vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+* half bit, one unit on d1 or dumped to vdd, so the unit never leaves saturation
+xswha d1 th uh vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xswhb vdd thb uh vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+
+* quarter step on d2 during cal, so the search rounds to the nearest half step
+xswqa d2 cal uq vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
+xswqb vdd calb uq vss sg13_hv_nmos w=1u l=0.45u ; as xsw4a
 
 .ends trimdac

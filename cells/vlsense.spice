@@ -10,7 +10,7 @@ xmpull det pb vdd vdd sg13_hv_pmos w=0.5u l=8u ; a quarter of a pb unit, about 3
 * output
 xminvp detb det vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum inverter
 xminvn detb det vss vss sg13_hv_nmos w=0.5u l=0.45u ; as xminvp
-xmoutp lost detb vdd vdd sg13_hv_pmos w=1u l=0.45u ; drives eight shifter gates
+xmoutp lost detb vdd vdd sg13_hv_pmos w=1u l=0.45u ; drives nine shifter gates
 xmoutn lost detb vss vss sg13_hv_nmos w=0.5u l=0.45u ; half of xmoutp, whose holes are slower
 
 .ends vlsense

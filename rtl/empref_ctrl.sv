@@ -1,6 +1,7 @@
 // Offset calibration controller for the empref bandgap reference.
 // At every power-up it nulls the OTA's offset by a successive-approximation search over the
-// 5-bit trim code, with the OTA as the comparator, then closes the loop and holds the code.
+// trim code (five 1 mV bits and a 0.5 mV half bit), with the OTA as the comparator, then closes
+// the loop and holds the code.
 // Until rst_n and ok are both high, and whenever either falls, it sits in its reset state:
 // loop closed at mid code, ready low.
 module empref_ctrl (
@@ -9,6 +10,7 @@ module empref_ctrl (
   input  logic       ok,
   input  logic       cmp,
   output logic [4:0] trim,
+  output logic       trimh,
   output logic       cal,
   output logic       hold,
   output logic       eq,
@@ -49,12 +51,13 @@ module empref_ctrl (
   state_t     state, state_next;
   logic [5:0] count, count_next;
   logic [2:0] bit_index, bit_next;
-  logic [4:0] code, code_next;
-  logic [4:0] lines;
+  logic [5:0] code, code_next;
+  logic [5:0] lines;
 
-  // The register holds the trim lines, not the code, so that all-zero is the reset state
-  // (mid code) even where a simulator starts with cleared flops and sees no reset edge.
-  assign code = lines ^ 5'b10000;
+  // The code counts half steps, {trim, trimh}, with mid code at 32. The register holds the
+  // lines, not the code, so that all-zero is the reset state (mid code, half bit off) even
+  // where a simulator starts with cleared flops and sees no reset edge.
+  assign code = lines ^ 6'b100000;
 
   // next state
   always_comb begin
@@ -85,8 +88,8 @@ module empref_ctrl (
       OPENING: if (count == 0) begin
         state_next = TRIAL;
         count_next = 6'(TRIAL_CYCLES - 1);
-        bit_next   = 3'd4;
-        code_next  = 5'b10000;
+        bit_next   = 3'd5;
+        code_next  = 6'b100000;
       end
 
       TRIAL: if (count == 0) begin
@@ -132,7 +135,7 @@ module empref_ctrl (
       state     <= state_next;
       count     <= count_next;
       bit_index <= bit_next;
-      lines     <= code_next ^ 5'b10000;
+      lines     <= code_next ^ 6'b100000;
       hold      <= state_next == HOLDING || state_next == OPENING || state_next == TRIAL
                    || state_next == CLOSING;
       cal       <= state_next == OPENING || state_next == TRIAL;
@@ -142,6 +145,7 @@ module empref_ctrl (
   end
 
   // The MSB line is active low, so all lines low is mid code.
-  assign trim = lines;
+  assign trim  = lines[5:1];
+  assign trimh = lines[0];
 
 endmodule

@@ -27,9 +27,9 @@ def test_ok_cycle_with_clock_stopped():
     assert values["t4_stopped"] < 0.1
     # ok is back but nothing runs until the clock does
     assert values["ready_back"] < 0.1
-    # the clock resumes at 230 us: a new search, hold raised again, ready about 140 cycles later
+    # the clock resumes at 230 us: a new search, hold raised again, ready 146 cycles later (six trials)
     assert 270e-6 < values["hold_again"] < 280e-6
-    assert 365e-6 < values["ready_again"] < 380e-6
+    assert 372e-6 < values["ready_again"] < 379e-6
 
 def test_ok_cycle_count_follows_its_conditions():
     # The deck counts its four conditions for bench ctrl. Here the count is rebuilt from the
@@ -39,6 +39,6 @@ def test_ok_cycle_count_follows_its_conditions():
         values["ready_first"] < 1.1,
         values["ready_stopped"] > 0.1 or values["t4_stopped"] > 0.1 or values["ready_back"] > 0.1,
         not 270e-6 <= values["hold_again"] <= 280e-6,
-        not 365e-6 <= values["ready_again"] <= 380e-6,
+        not 372e-6 <= values["ready_again"] <= 379e-6,
     ])
     assert values["ok_cycle_failures"] == expected

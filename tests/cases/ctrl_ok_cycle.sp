@@ -8,7 +8,7 @@ vok ok 0 pwl(0 0 3u 0 3.01u 1.2 180u 1.2 180.01u 0 190u 0 190.01u 1.2)
 vcmp cmp 0 0
 abin [cmp ok rst clk] [dcmp dok drst dclk] tologic
 .model tologic adc_bridge in_low=0.5 in_high=0.7
-actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0] ctrl
+actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] ctrl
 .model ctrl d_cosim simulation="../build/ctrl/empref_ctrl_cosim.so"
 about [dready dhold dcal dt4] [ready hold cal t4] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high=1.2
@@ -36,7 +36,7 @@ end
 if hold_again < 270e-6 | hold_again > 280e-6
   let failures = failures + 1
 end
-if ready_again < 365e-6 | ready_again > 380e-6
+if ready_again < 372e-6 | ready_again > 379e-6
   let failures = failures + 1
 end
 echo ok_cycle_failures = $&failures
