@@ -7,7 +7,7 @@ xinvcp calb cal vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; minimum, static logic
 xinvcn calb cal vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum, static logic
 
 * stage 1
-* The tail is PTAT, so the weak-inversion gm1 stays flat like the I_Z trim units.
+* The tail is PTAT, so gm1 goes as 1/R, as the trim units do.
 xtail tail pb vdd vdd sg13_hv_pmos w=8u l=4u ; 4 units of I_P, 1 uA at 27 C
 xpair tail out1 diode inp inn ota_pair
 
@@ -16,7 +16,7 @@ xload2 diode diode vss vss sg13_hv_nmos w=4u l=10u ; 40 um2 and gm/Id near 10 ke
 xload1 out1 diode vss vss sg13_hv_nmos w=4u l=10u ; twin of xload2
 
 * trim, quarter step on during cal
-xtrim vdd vss nz out1 diode t4 t3 t2 t1 t0 th cal trimdac
+xtrim vdd vss pb nz out1 diode t4 t3 t2 t1 t0 th cal trimdac
 
 * stage 2
 xstage2 out out1 vss vss sg13_hv_nmos w=2.5u l=1u ; balances out1 near the diode voltage at about 2 uA, small for a quick comparator
