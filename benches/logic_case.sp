@@ -22,12 +22,12 @@ bclk clk 0 v = (time < {stop_us*1u} || time > {(stop_us+stop_len_us)*1u}) ? v(cl
 * controller: inputs and outputs are one vector each, listed MSB first
 abin [cmp ok rst clk] [dcmp dok drst dclk] tologic
 .model tologic adc_bridge in_low={0.45*vlogic} in_high={0.55*vlogic}
-actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0] empref_ctrl
+actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] empref_ctrl
 .model empref_ctrl d_cosim simulation="$ROOT/build/ctrl/empref_ctrl_cosim.so"
-about [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0] [ready eqline hold cal trim4 trim3 trim2 trim1 trim0] fromlogic
+about [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] [ready eqline hold cal trim4 trim3 trim2 trim1 trim0 trimh] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
 
-ndut vdd 0 vlogic vref trim4 trim3 trim2 trim1 trim0 cal hold eqline cmp ok empref_fit
+ndut vdd 0 vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eqline cmp ok empref_fit
 cload vref 0 10p
 
 .control
@@ -35,6 +35,6 @@ let tstop = @vtstop[dc] * 1u
 tran 0.1u $&tstop
 set wr_singlescale
 set wr_vecnames
-wrdata logic_case.txt v(vref) v(ok) v(ready) v(eqline) v(hold) v(cal) v(cmp) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata logic_case.txt v(vref) v(ok) v(ready) v(eqline) v(hold) v(cal) v(cmp) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh)
 .endc
 .end

@@ -4,12 +4,12 @@
 module logic_reset_tb;
 
   localparam int PERIOD = 1000;
-  localparam int NULL_CODE = 21;
+  localparam int NULL_CODE = 43;
   localparam int RUN_CYCLES = 160;
 
   logic       clk, rst_n, ok, cmp;
   logic [4:0] trim;
-  logic       cal, hold, eq, ready;
+  logic       trimh, cal, hold, eq, ready;
 
   empref_ctrl ctrl (
     .clk   (clk),
@@ -17,6 +17,7 @@ module logic_reset_tb;
     .ok    (ok),
     .cmp   (cmp),
     .trim  (trim),
+    .trimh (trimh),
     .cal   (cal),
     .hold  (hold),
     .eq    (eq),
@@ -26,8 +27,8 @@ module logic_reset_tb;
   // OTA as comparator: high while the trial code lies above the null.
   // Unknown trim lines give an unknown cmp.
   logic comparing = 1'b0;
-  logic [4:0] code;
-  assign code = {~trim[4], trim[3:0]};
+  logic [5:0] code;
+  assign code = {~trim[4], trim[3:0], trimh};
 
   always @(comparing or code)
     if (comparing)
@@ -53,6 +54,7 @@ module logic_reset_tb;
   task automatic check_outputs;
     for (int i = 0; i < 5; i++)
       check_bit($sformatf("trim[%0d]", i), trim[i]);
+    check_bit("trimh", trimh);
     check_bit("cal", cal);
     check_bit("hold", hold);
     check_bit("eq", eq);
@@ -95,10 +97,10 @@ module logic_reset_tb;
         ready_time = $time;
     end
 
-    if (ready_time != 0)
-      $display("ready at %0t with code %0d, null at %0d", ready_time, code, NULL_CODE);
-    else
-      $display("ready not reached in %0d cycles", RUN_CYCLES);
+    // the bench checks that the run covered a whole search to the null
+    $display("reset_ready_ns = %0d", ready_time);
+    $display("reset_code = %0d", code);
+    $display("reset_null = %0d", NULL_CODE);
     $display("outputs checked at %0d points", checks);
     $display("reset_unknowns = %0d", unknowns);
     $finish(0);

@@ -6,6 +6,7 @@ share no results. --dir with --cases reruns some cases on the fit of an earlier 
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -17,29 +18,43 @@ import modelfit  # noqa: E402
 ROOT = modelfit.ROOT
 DECKS = ("model_ip", "model_offset", "model_trip")
 NEAR = 0.05        # a threshold case's distance from it, in steps
-READY_BY_US = 160  # ok rises near 7 us; the sequence is 142 cycles
+READY_BY_US = 160  # ok rises near 7 us; the sequence is 146 cycles
+STOP_US = 200      # a plain case's run, with the code held for about 45 us after ready
+CODES = 64
+MID_CODE = modelfit.MID_CODE
 
 
 class Case:
     def __init__(self, name, mismatch, times=None, checks=()):
         self.name = name
         self.mismatch = mismatch
-        self.times = dict(times or {})
+        self.times = dict(times or {"tstop_us": STOP_US})
         self.checks = checks
+
+    def plain(self):
+        """No supply dip, reset pulse or stopped clock."""
+        return not {"dip_us", "rst_us", "stop_us"} & set(self.times)
+
+
+def offset_at(params, mismatch, codes):
+    """x at half-step codes, the fitted step on the five-bit code and the half bit."""
+    return modelfit.offset_model(dict(params, mismatch=mismatch), codes)
+
+
+def threshold(params):
+    return params["quarter"] + params["trip"]
 
 
 def decisions(params, mismatch):
     """cmp of each code during cal: the code overshoots the null."""
-    codes = np.arange(32)
-    offset = params["offset"] + mismatch + params["step"] * (codes - 16)
-    return offset > params["half"] + params["trip"]
+    return offset_at(params, mismatch, np.arange(CODES)) > threshold(params)
 
 
 def search(params, mismatch):
     """The trial codes of a successive-approximation search from mid code, and its result."""
     high = decisions(params, mismatch)
-    code, trials = 16, []
-    for bit in range(4, -1, -1):
+    code, trials = MID_CODE, []
+    for bit in range(5, -1, -1):
         trials.append(code)
         if high[code]:
             code &= ~(1 << bit)
@@ -49,43 +64,43 @@ def search(params, mismatch):
 
 
 def null_mismatch(params, code):
-    """The mismatch that puts a code's offset half a step under the threshold."""
-    threshold = params["half"] + params["trip"]
-    return threshold - 0.5 * params["step"] - params["offset"] - params["step"] * (code - 16)
+    """The mismatch that puts a code's offset halfway from the threshold to the next code's
+    offset under it; the half bit and the step less it take turns as that gap."""
+    below, above = offset_at(params, 0.0, [code, code + 1])
+    return threshold(params) - 0.5 * (above - below) - below
 
 
 def threshold_mismatch(params, code):
     """The mismatch at which the decision at this code turns."""
-    threshold = params["half"] + params["trip"]
-    return threshold - params["offset"] - params["step"] * (code - 16)
+    return threshold(params) - offset_at(params, 0.0, code)
 
 
 def plan(params):
     step = params["step"]
     cases = []
-    for code in range(32):
+    for code in range(CODES):
         cases.append(Case(f"null_{code}", null_mismatch(params, code)))
-    for code in range(1, 32):
+    for code in range(1, CODES):
         edge = threshold_mismatch(params, code)
         cases.append(Case(f"below_threshold_{code}", edge - NEAR * step))
         cases.append(Case(f"above_threshold_{code}", edge + NEAR * step))
-    cases.append(Case("beyond_range_low", threshold_mismatch(params, 31) - 5 * step))
+    cases.append(Case("beyond_range_low", threshold_mismatch(params, CODES - 1) - 5 * step))
     cases.append(Case("beyond_range_high", threshold_mismatch(params, 0) + 5 * step))
 
     # design review S1: the supply cycled while the clock is stopped, after ready
-    cases.append(Case("ok_cycle_clock_stopped", null_mismatch(params, 21),
+    cases.append(Case("ok_cycle_clock_stopped", null_mismatch(params, 43),
                       {"stop_us": 170, "stop_len_us": 60, "dip_us": 180, "dip_len_us": 10,
                        "tstop_us": 420},
                       (("cleared", 186), ("held", 228))))
     # reset and ok falling in the middle of a search, during the third trial
-    cases.append(Case("rst_mid_search", null_mismatch(params, 9),
+    cases.append(Case("rst_mid_search", null_mismatch(params, 19),
                       {"rst_us": 90, "rst_len_us": 2, "tstop_us": 320},
                       (("cleared", 91),)))
-    cases.append(Case("ok_falls_mid_search", null_mismatch(params, 26),
+    cases.append(Case("ok_falls_mid_search", null_mismatch(params, 52),
                       {"dip_us": 90, "dip_len_us": 5, "tstop_us": 330},
                       (("cleared", 93),)))
     # a new search after a code far from mid has been held
-    cases.append(Case("search_after_held_code", null_mismatch(params, 3),
+    cases.append(Case("search_after_held_code", null_mismatch(params, 7),
                       {"rst_us": 200, "rst_len_us": 2, "tstop_us": 420},
                       (("ready_held", 195), ("cleared", 201))))
     return cases
@@ -120,8 +135,10 @@ def level(waves, name, time, vlogic):
 
 
 def code_at(waves, time, vlogic):
+    """The half-step code on the lines: {~trim4, trim3..trim0, trimh}."""
     lines = [level(waves, f"trim{bit}", time, vlogic) for bit in range(5)]
-    return int((0 if lines[4] else 16) + 8 * lines[3] + 4 * lines[2] + 2 * lines[1] + lines[0])
+    coarse = (0 if lines[4] else 16) + 8 * lines[3] + 4 * lines[2] + 2 * lines[1] + lines[0]
+    return int(2 * coarse + level(waves, "trimh", time, vlogic))
 
 
 def judge(case, params, waves, vlogic):
@@ -135,10 +152,11 @@ def judge(case, params, waves, vlogic):
     eq = waves["eqline"] > 0.5 * vlogic
     falls = time[1:][eq[:-1] & ~eq[1:]]
     trials = [code_at(waves, fall + 0.2e-6, vlogic) for fall in falls]
-    if len(trials) < 5:
-        failures.append(f"{len(trials)} trials, expected at least 5")
-    elif trials[-5:] != trials_expected:
-        failures.append(f"last search tried {trials[-5:]}, expected {trials_expected}")
+    count = len(trials_expected)
+    if len(trials) < count:
+        failures.append(f"{len(trials)} trials, expected at least {count}")
+    elif trials[-count:] != trials_expected:
+        failures.append(f"last search tried {trials[-count:]}, expected {trials_expected}")
 
     final = code_at(waves, end, vlogic)
     if final != final_expected:
@@ -153,34 +171,49 @@ def judge(case, params, waves, vlogic):
         at = at_us * 1e-6
         if check == "cleared":
             high = [line for line in ("ready", "cal", "hold", "eqline") if level(waves, line, at, vlogic)]
-            if high or code_at(waves, at, vlogic) != 16:
+            if high or code_at(waves, at, vlogic) != MID_CODE:
                 failures.append(f"not cleared at {at_us} us: {', '.join(high) or 'code'} "
                                 f"{code_at(waves, at, vlogic)}")
         elif check == "held":
-            if level(waves, "ready", at, vlogic) or code_at(waves, at, vlogic) != 16:
+            if level(waves, "ready", at, vlogic) or code_at(waves, at, vlogic) != MID_CODE:
                 failures.append(f"with the clock stopped, ready or the code came back by {at_us} us")
         elif check == "ready_held":
             if not level(waves, "ready", at, vlogic) or code_at(waves, at, vlogic) != final_expected:
                 failures.append(f"code {final_expected} not held with ready at {at_us} us")
 
     ready_times = time[waves["ready"] > 0.5 * vlogic]
-    if not case.times and (not len(ready_times) or ready_times[0] > READY_BY_US * 1e-6):
+    if case.plain() and (not len(ready_times) or ready_times[0] > READY_BY_US * 1e-6):
         failures.append(f"ready not up by {READY_BY_US} us")
     return failures
 
 
 def reset_test(run_dir):
+    """Unknown output bits, their lines, and the reasons that the test's own search failed."""
     folder = os.path.join(run_dir, "reset")
     result = subprocess.run(["bash", os.path.join(ROOT, "benches", "logic_reset.sh"), folder],
                             capture_output=True, text=True)
     with open(os.path.join(run_dir, "reset.log"), "w") as log:
         log.write(result.stdout + result.stderr)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("reset_unknowns = ")]
-    if result.returncode != 0 or len(lines) != 1:
-        raise modelfit.RunError(f"the Icarus reset test failed (exit {result.returncode}):\n"
-                                + (result.stdout + result.stderr)[-2000:])
-    return int(lines[0].split("=")[1]), [line for line in result.stdout.splitlines()
-                                          if line.startswith("unknown output")]
+    return read_reset(result.returncode, result.stdout + result.stderr)
+
+
+def read_reset(returncode, text):
+    figures = {}
+    for key in ("reset_ready_ns", "reset_code", "reset_null", "reset_unknowns"):
+        found = re.findall(rf"^{key} = (\d+)$", text, re.M)
+        if len(found) != 1:
+            break
+        figures[key] = int(found[0])
+    if returncode != 0 or len(figures) != 4:
+        raise modelfit.RunError(f"the Icarus reset test failed (exit {returncode}):\n" + text[-2000:])
+
+    reasons = []
+    if figures["reset_ready_ns"] == 0:
+        reasons.append("ready not reached")
+    if figures["reset_code"] != figures["reset_null"]:
+        reasons.append(f"ended on code {figures['reset_code']}, expected {figures['reset_null']}")
+    unknown_lines = [line for line in text.splitlines() if line.startswith("unknown output")]
+    return figures["reset_unknowns"], unknown_lines, reasons
 
 
 def main(argv=None):
@@ -208,14 +241,19 @@ def main(argv=None):
             if reasons:
                 failed.append((case.name, reasons))
 
-        unknowns, unknown_lines = (0, []) if args.cases else reset_test(run_dir)
+        unknowns, unknown_lines = 0, []
+        if not args.cases:
+            unknowns, unknown_lines, reasons = reset_test(run_dir)
+            if reasons:
+                failed.append(("reset_search", reasons))
     except modelfit.RunError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 2
 
     print(f"step_mv = {1e3 * params['step']:.5g}")
-    print(f"threshold_mv = {1e3 * (params['half'] + params['trip']):.5g}")
-    print(f"cases = {len(cases)}")
+    print(f"half_mv = {1e3 * params['half']:.5g}")
+    print(f"threshold_mv = {1e3 * threshold(params):.5g}")
+    print(f"cases = {len(cases) + (0 if args.cases else 1)}")
     for name, reasons in failed:
         print(f"failed case {name}: {'; '.join(reasons)}")
     print(f"failures = {len(failed)}")

@@ -1,5 +1,5 @@
 * model bench, transistors: the supply's transfer to V_REF at mid code, then the offset at the
-* OTA's inputs and V_REF at codes 15, 16 and 17, all at 27 C with the loop closed
+* OTA's inputs and V_REF at half-step codes 30, 32 and 34, all at 27 C with the loop closed
 .include $ROOT/benches/static.inc
 
 .control
@@ -10,8 +10,9 @@ let transfer_im = imag(v(vref) / v(vdd))
 wrdata model_psrr.txt transfer_re transfer_im
 
 * the offset as the OTA's own, the negative of inp less inn in the closed loop
-foreach code 15 16 17
-  let c = $code
+foreach code 30 32 34
+  let c = floor($code / 2)
+  let lineh = $code - 2 * c
   let line4 = 1 - floor(c / 16)
   let line3 = floor(c / 8) - 2 * floor(c / 16)
   let line2 = floor(c / 4) - 2 * floor(c / 8)
@@ -22,6 +23,7 @@ foreach code 15 16 17
   alterparam line2 = $&line2
   alterparam line1 = $&line1
   alterparam line0 = $&line0
+  alterparam lineh = $&lineh
   reset
   op
   let x_mv = 1000 * (v(xdut.xloop.inn) - v(xdut.xloop.inp))

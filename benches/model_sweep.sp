@@ -3,19 +3,20 @@
 vsup vdd 0 {vdd}
 vlog vlogic 0 {vlogic}
 
-* every line low: code 16 (the MSB line is active low), cal, hold and eq off
+* every line low: mid code 32 (the MSB line is active low), cal, hold and eq off
 rt4 trim4 0 1k
 rt3 trim3 0 1k
 rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
+rth trimh 0 1k
 rcal cal 0 1k
 rhold hold 0 1k
 req eqline 0 1k
 rcmp cmp 0 1meg
 rok ok 0 1meg
 
-ndut vdd 0 vlogic vref trim4 trim3 trim2 trim1 trim0 cal hold eqline cmp ok empref_fit
+ndut vdd 0 vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eqline cmp ok empref_fit
 cload vref 0 10p
 
 * the supply is written beside temperature, since the outer sweep has no scale of its own

@@ -6,19 +6,19 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal, hold, eq, cmp, ok);
-  inout vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal, hold, eq, cmp, ok;
-  electrical vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal, hold, eq, cmp, ok;
+module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trimh, cal, hold, eq, cmp, ok);
+  inout vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trimh, cal, hold, eq, cmp, ok;
+  electrical vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trimh, cal, hold, eq, cmp, ok;
   electrical core, loop, wfilt, zfilt, decision;
 
   // V_REF(T) = v0 + slope (T - T0) + bow (T - T0 - T ln(T/T0)) + curv f(T/T0), at mid code
   // f is the net base current of the curvature pair, k x g(x; ap, ep) - r g(x; af, ef) with
   // g = x^-a exp(-e (1/x - 1)): the npn13G2 fits of doc/betafit.md, Qc on I_P (PTAT), Qd on I_Z
   parameter real tnom = 300.15;
-  parameter real v0 = 1.228543;
-  parameter real slope = -7.45284e-6;
-  parameter real bow = 8.33335e-4;
-  parameter real curv = 2.924832e-2;
+  parameter real v0 = 1.2285447;
+  parameter real slope = -7.45304e-6;
+  parameter real bow = 8.33372e-4;
+  parameter real curv = 2.924979e-2;
   parameter real curv_k = 2.0;
   parameter real curv_r = 2.9991;
   parameter real curv_ap = 0.8128;
@@ -29,33 +29,34 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal,
   // supply to V_REF, H(s) = (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2), s in units of 1/tau
   parameter real vdd_nom = 3.3;
   parameter real tau = 159.155e-6;
-  parameter real b0 = -1.95965e-4;
-  parameter real b1 = -1.42546e-5;
-  parameter real b2 = 1.75087e-5;
-  parameter real a1 = 5.16487e-2;
-  parameter real a2 = 7.15534e-4;
+  parameter real b0 = -1.95966e-4;
+  parameter real b1 = -1.42384e-5;
+  parameter real b2 = 1.75116e-5;
+  parameter real a1 = 5.16512e-2;
+  parameter real a2 = 7.15433e-4;
 
-  // OTA offset at its inputs in the closed loop, rising with the code c:
-  // x(c) = offset + mismatch + step (c - 16); V_REF moves by gain x (x(c) - offset)
+  // OTA offset at its inputs in the closed loop, rising with the five-bit code c and the half
+  // bit h: x = offset + mismatch + step (c - 16) + half h; V_REF moves by gain x (x - offset)
   // with the loop's time constant loop_tau (not fitted: its unity gain near 45 kHz at tt)
   // mismatch is the sample's own offset, zero for the typical part
-  parameter real offset = 0.0502735e-3;
+  parameter real offset = 0.0502732e-3;
   parameter real mismatch = 0.0;
-  parameter real step = 1.008316e-3;
+  parameter real step = 1.008702e-3;
+  parameter real half = 0.501142e-3;
   parameter real gain = 15.901;
   parameter real loop_tau = 3.5e-6;
 
-  // calibration comparator: cmp high when x(c) passes half + trip, the half step (on during
+  // calibration comparator: cmp high when x passes quarter + trip, the quarter unit (on during
   // cal) plus the comparator's own trip point referred to its input
-  parameter real half = 0.504158e-3;
-  parameter real trip = -0.0285886e-3;
+  parameter real quarter = 0.250571e-3;
+  parameter real trip = -0.02180761e-3;
   parameter real cmp_width = 0.01e-3;
   parameter real cmp_tau = 0.5e-6;
 
   // supply current iq(T) = iq0 + iq1 (T - T0) + iq2 (T - T0)^2 above the run level
-  parameter real iq0 = 9.42386e-6;
-  parameter real iq1 = 1.98641e-8;
-  parameter real iq2 = -1.50234e-12;
+  parameter real iq0 = 9.42652e-6;
+  parameter real iq1 = 1.98650e-8;
+  parameter real iq2 = -1.48270e-12;
 
   // levels not fitted: V_REF and the current come up near vdd_run, ok above vdd_ok
   parameter real vdd_run = 2.0;
@@ -65,7 +66,7 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal,
   parameter real rout = 1.0e3;
 
   real x, tk, f, vref_t, code, vl, rising, direct, gstate;
-  real bit4, bit3, bit2, bit1, bit0, calon, holdon, eqon, run, okon;
+  real bit4, bit3, bit2, bit1, bit0, bith, calon, holdon, eqon, run, okon;
 
   analog function real smoothstep;
     input level, width;
@@ -91,6 +92,7 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal,
     bit2 = smoothstep(V(trim2, vss) - 0.5 * vl, line_width);
     bit1 = smoothstep(V(trim1, vss) - 0.5 * vl, line_width);
     bit0 = smoothstep(V(trim0, vss) - 0.5 * vl, line_width);
+    bith = smoothstep(V(trimh, vss) - 0.5 * vl, line_width);
     calon = smoothstep(V(cal, vss) - 0.5 * vl, line_width);
     holdon = smoothstep(V(hold, vss) - 0.5 * vl, line_width);
     eqon = smoothstep(V(eq, vss) - 0.5 * vl, line_width);
@@ -101,7 +103,7 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal,
     okon = run * smoothstep(V(vdd, vss) - vdd_ok, rail_width) * smoothstep(vl - 0.5, rail_width);
 
     // offset at the OTA's inputs
-    x = offset + mismatch + step * (code - 16.0);
+    x = offset + mismatch + step * (code - 16.0) + half * bith;
 
     // core over temperature
     tk = $temperature;
@@ -122,7 +124,7 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, cal,
     I(vref, vss) <+ (V(vref, vss) - V(core)) / rout;
 
     // comparator: a first-order decision, cleared towards low while eq is high
-    rising = calon * (1.0 - eqon) * smoothstep(x - half - trip, cmp_width);
+    rising = calon * (1.0 - eqon) * smoothstep(x - quarter - trip, cmp_width);
     I(decision) <+ gstate * (V(decision) - rising + cmp_tau * ddt(V(decision)));
     V(cmp, vss) <+ vl * V(decision);
     V(ok, vss) <+ vl * okon;

@@ -13,8 +13,11 @@ T0 = 300.15
 
 FIT_TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
 FIT_FREQS = (100.0, 316.2, 1000.0, 3162.3, 10000.0)
-FIT_CODES = (0, 16, 31)
-CHECK_CODES = (8, 24)
+# codes count half steps, {five-bit code, half bit}, with mid code at 32
+MID_CODE = 32
+FIT_CODES = (0, 32, 33, 63)
+CHECK_CODES = (16, 49)
+IP_CODES = (30, 32, 34)
 PSRR_BAND = (10.0, 1e5)
 
 # the curvature pair's beta fits at hbt typ (doc/betafit.md): Qc on 2 I_P, Qd on 2 I_Z, r = 3
@@ -131,8 +134,15 @@ def psrr_model(params, freqs):
     return numerator / (1.0 + params["a1"] * s + params["a2"] * s * s)
 
 
+def code_parts(codes):
+    """The five-bit code less mid code, and the half bit, of half-step codes."""
+    codes = np.asarray(codes, dtype=int)
+    return codes // 2 - MID_CODE // 2, codes % 2
+
+
 def offset_model(params, codes):
-    return params["offset"] + params["mismatch"] + params["step"] * (np.asarray(codes) - 16)
+    coarse, half_bit = code_parts(codes)
+    return params["offset"] + params["mismatch"] + params["step"] * coarse + params["half"] * half_bit
 
 
 # ---- fits ----
@@ -161,16 +171,24 @@ def fit_psrr(freqs, response, tau=1.0 / (2.0 * np.pi * 1e3)):
 
 
 def fit_offset(codes, offsets, mid_offset):
-    """Step from the codes' offsets by least squares; the offset is the IP's own at mid code.
+    """Step and half bit from the codes' offsets by least squares; the offset is the IP's own at
+    mid code.
 
     offsets are the OTA's in its block rig, whose own mid-code offset differs from the IP's, so
-    the line is fitted through them and then moved to the IP's."""
-    codes = np.asarray(codes, dtype=float)
-    slope, intercept = np.polyfit(codes - 16, offsets, 1)
-    if slope <= 0:
-        raise RunError(f"offset falls with the code (step {1e3 * slope:.3f} mV): the trim acts the wrong way")
-    residual = float(np.max(np.abs(intercept + slope * (codes - 16) - offsets)))
-    return {"step": float(slope), "offset": float(mid_offset), "mismatch": 0.0}, float(intercept), residual
+    the plane is fitted through them and then moved to the IP's."""
+    coarse, half_bit = code_parts(codes)
+    columns = np.column_stack([np.ones(len(coarse)), coarse, half_bit])
+    if np.linalg.matrix_rank(columns) < 3:
+        raise RunError(f"codes {list(codes)} cannot separate the step from the half bit")
+    offsets = np.asarray(offsets, dtype=float)
+    (intercept, step, half), *_ = np.linalg.lstsq(columns, offsets, rcond=None)
+    if step <= 0:
+        raise RunError(f"offset falls with the code (step {1e3 * step:.3f} mV): the trim acts the wrong way")
+    if half <= 0:
+        raise RunError(f"offset falls with the half bit ({1e3 * half:.3f} mV): the half bit acts the wrong way")
+    residual = float(np.max(np.abs(columns @ np.array([intercept, step, half]) - offsets)))
+    params = {"step": float(step), "half": float(half), "offset": float(mid_offset), "mismatch": 0.0}
+    return params, float(intercept), residual
 
 
 def fit_run(run_dir, with_vref=True):
@@ -192,12 +210,13 @@ def fit_run(run_dir, with_vref=True):
         fit_response = at_points(response, freqs, FIT_FREQS, "model_psrr.txt")
         params.update(fit_psrr(np.array(FIT_FREQS), fit_response))
 
-    # the IP at codes 15, 16 and 17: its own offset and the loop's gain to V_REF
+    # the IP a step either side of mid code: its own offset and the loop's gain to V_REF
     ip = {round(point["code"]): point for point in
           read_points(os.path.join(run_dir, "model_ip.log"), ("code", "x_mv", "vref_v"))}
-    if set(ip) != {15, 16, 17}:
-        raise RunError(f"model_ip.log: codes {sorted(ip)}, expected 15, 16 and 17")
-    gain = (ip[17]["vref_v"] - ip[15]["vref_v"]) / (1e-3 * (ip[17]["x_mv"] - ip[15]["x_mv"]))
+    if set(ip) != set(IP_CODES):
+        raise RunError(f"model_ip.log: codes {sorted(ip)}, expected {', '.join(map(str, IP_CODES))}")
+    low, high = IP_CODES[0], IP_CODES[-1]
+    gain = (ip[high]["vref_v"] - ip[low]["vref_v"]) / (1e-3 * (ip[high]["x_mv"] - ip[low]["x_mv"]))
     if gain <= 0:
         raise RunError(f"V_REF falls as the offset rises (gain {gain:.3g}): the loop's sign is wrong")
     params["gain"] = float(gain)
@@ -209,7 +228,7 @@ def fit_run(run_dir, with_vref=True):
     if missing:
         raise RunError(f"model_offset.log: no point at codes {sorted(missing)}")
     offsets = np.array([1e-3 * rig[code]["x_mv"] for code in FIT_CODES])
-    offset_params, rig_mid, residual = fit_offset(FIT_CODES, offsets, 1e-3 * ip[16]["x_mv"])
+    offset_params, rig_mid, residual = fit_offset(FIT_CODES, offsets, 1e-3 * ip[MID_CODE]["x_mv"])
     params.update(offset_params)
     figures["offset_fit_residual_mv"] = 1e3 * residual
     figures["offset_drift_uv"] = max(abs(rig[code]["drift_uv"]) for code in rig)
@@ -217,12 +236,13 @@ def fit_run(run_dir, with_vref=True):
     figures["rig_mid"] = rig_mid
 
     # In the rig the comparator flips at an input of trip_mv, where the offset at the pair is
-    # x(16) + half + trip: the half step is one DAC unit, half of the code step, and what is
-    # left is the comparator's own trip (stage 2, referred to the input).
+    # x(32) + quarter + trip. The quarter is half a DAC unit, half of the fitted half bit, and
+    # what is left is the comparator's own trip (stage 2, referred to the input). Under cal the
+    # two cannot be told apart, and only their sum places the search's thresholds.
     trip = read_points(os.path.join(run_dir, "model_trip.log"), ("trip_mv", "width_mv"))[0]
-    threshold = 1e-3 * trip["trip_mv"] + 1e-3 * rig[16]["x_mv"]
-    params["half"] = 0.5 * params["step"]
-    params["trip"] = threshold - params["half"]
+    threshold = 1e-3 * trip["trip_mv"] + 1e-3 * rig[MID_CODE]["x_mv"]
+    params["quarter"] = 0.5 * params["half"]
+    params["trip"] = threshold - params["quarter"]
     figures["trip_width_mv"] = trip["width_mv"]
     return params, figures
 
@@ -325,13 +345,14 @@ def compare(run_dir, params, figures):
     # the model's offset at a code acts on V_REF through its gain
     points = {round(point["code"]): point["vref_v"] for point in
               read_points(os.path.join(run_dir, "model_va.log"), ("code", "vref_v"))}
-    if set(points) != {8, 16, 24}:
-        raise RunError(f"model_va.log: codes {sorted(points)}, expected 8, 16 and 24")
+    if set(points) != set(CHECK_CODES) | {MID_CODE}:
+        raise RunError(f"model_va.log: codes {sorted(points)}, expected "
+                       f"{', '.join(map(str, sorted(set(CHECK_CODES) | {MID_CODE})))}")
     rig = figures.pop("rig_points")
     rig_mid = figures.pop("rig_mid")
     errors = []
     for code in CHECK_CODES:
-        model_move = (points[code] - points[16]) / params["gain"]
+        model_move = (points[code] - points[MID_CODE]) / params["gain"]
         rig_move = rig[code] - rig_mid
         errors.append(abs(model_move - rig_move))
         figures[f"offset_code{code}_mv"] = 1e3 * (params["offset"] + model_move)
@@ -349,7 +370,7 @@ def model_bench(run_dir):
 
 
 def print_figures(params, figures):
-    for key in ("step", "half", "trip", "offset"):
+    for key in ("step", "half", "quarter", "trip", "offset"):
         print(f"{key}_mv = {1e3 * params[key]:.5g}")
     print(f"gain = {params['gain']:.5g}")
     for key, value in figures.items():

@@ -23,6 +23,10 @@ import logicbench  # noqa: E402
 import modelfit  # noqa: E402
 
 MISMATCH_MV = np.round(np.arange(-180, 181) * 0.1, 1)
+# V_REF is read at the end of each run, long after ready
+RUN_US = 400
+# the search rounds to the nearest half step
+BOUND = 0.25
 SUPPLIES = (3.0, 3.3, 3.6)
 TEMPS = np.arange(-40.0, 126.0)
 SUPPLY_GRID = 13
@@ -42,7 +46,7 @@ def read_params(fit_dir):
             params[key] = float(value)
         except ValueError:
             raise modelfit.RunError(f"{path}: {key} is not a number: {value}")
-    missing = {"offset", "step", "half", "trip", "gain"} - set(params)
+    missing = {"offset", "step", "half", "quarter", "trip", "gain"} - set(params)
     if missing:
         raise modelfit.RunError(f"{path}: no {', '.join(sorted(missing))}")
     return params
@@ -58,13 +62,13 @@ def check_spiceinit():
 
 
 def residual(params, mismatch, code):
-    return params["offset"] + mismatch + params["step"] * (code - 16)
+    return float(modelfit.offset_model(dict(params, mismatch=mismatch), code))
 
 
 # ---- calibration over the mismatch sweep ----
 
 def calibrate(params, mismatch, run_dir, vlogic):
-    case = logicbench.Case(f"mismatch_{mismatch * 1e3:+.1f}mV", mismatch)
+    case = logicbench.Case(f"mismatch_{mismatch * 1e3:+.1f}mV", mismatch, {"tstop_us": RUN_US})
     waves = logicbench.run_case(case, params, run_dir)
 
     end = waves["time"][-1] - 0.5e-6
@@ -117,8 +121,8 @@ def sweep_figures(params, rows):
     expected = [logicbench.search(params, 1e-3 * value)[1] for value in mismatch_mv]
     figures["agree"] = int(np.sum(codes == np.array(expected)))
 
-    # Code 0 nulls up to its threshold, code 31 down to one step under its own.
-    figures["low_mv"] = 1e3 * (logicbench.threshold_mismatch(params, 31) - params["step"])
+    # Code 0 nulls up to its threshold, the top code down to where a code above it would turn.
+    figures["low_mv"] = 1e3 * logicbench.threshold_mismatch(params, logicbench.CODES)
     figures["high_mv"] = 1e3 * logicbench.threshold_mismatch(params, 0)
     inside = (mismatch_mv > figures["low_mv"]) & (mismatch_mv <= figures["high_mv"])
     if not inside.any():
@@ -126,10 +130,10 @@ def sweep_figures(params, rows):
     worst = int(np.flatnonzero(inside)[np.argmax(np.abs(residual_mv[inside]))])
     figures["worst"] = (abs(residual_mv[worst]), mismatch_mv[worst], int(codes[worst]))
 
-    # the runs beyond half a step at either end of the sweep, then any point between them
-    beyond = np.abs(residual_mv) > 0.5 * step_mv
+    # the runs beyond a quarter step at either end of the sweep, then any point between them
+    beyond = np.abs(residual_mv) > BOUND * step_mv
     if beyond.all():
-        raise modelfit.RunError("the residual is beyond half a step in every case")
+        raise modelfit.RunError("the residual is beyond a quarter step in every case")
     first = int(np.argmin(beyond))
     last = len(rows) - 1 - int(np.argmin(beyond[::-1]))
     between = np.flatnonzero(beyond[first:last + 1]) + first
@@ -152,7 +156,7 @@ def summarise_sweep(figures):
         f"trim covers mismatch from {figures['low_mv']:+.3f} to {figures['high_mv']:+.3f} mV",
         f"largest |residual| inside: {worst:.4f} mV ({worst / step_mv:.3f} step), "
         f"at mismatch {worst_mv:+.1f} mV, code {worst_code}",
-        f"|residual| within 0.5 step ({0.5 * step_mv:.4f} mV) from mismatch {figures['band_mv'][0]:+.1f} "
+        f"|residual| within {BOUND} step ({BOUND * step_mv:.4f} mV) from mismatch {figures['band_mv'][0]:+.1f} "
         f"to {figures['band_mv'][1]:+.1f} mV; beyond it "
         + ("below" if figures["beyond_below"] else "nowhere below") + " and "
         + ("above" if figures["beyond_above"] else "nowhere above"),
@@ -231,7 +235,8 @@ def main(argv=None):
         params = read_params(args.fit_dir)
         os.makedirs(args.out_dir, exist_ok=True)
         print(f"fit from {os.path.join(args.fit_dir, 'model_params.spice')}: step {1e3 * params['step']:.5g} mV, "
-              f"half {1e3 * params['half']:.5g} mV, trip {1e3 * params['trip']:.5g} mV, "
+              f"half {1e3 * params['half']:.5g} mV, quarter {1e3 * params['quarter']:.5g} mV, "
+              f"trip {1e3 * params['trip']:.5g} mV, "
               f"offset {1e3 * params['offset']:.5g} mV, gain {params['gain']:.5g}")
 
         started = time.monotonic()
@@ -243,7 +248,7 @@ def main(argv=None):
 
         started = time.monotonic()
         figures = supply_temperature(params, args.out_dir)
-        print(f"== V_REF at code 16, {SUPPLIES[0]} to {SUPPLIES[-1]} V and -40 to 125 C: "
+        print(f"== V_REF at code {logicbench.MID_CODE}, {SUPPLIES[0]} to {SUPPLIES[-1]} V and -40 to 125 C: "
               f"{time.monotonic() - started:.1f} s")
         for line in summarise_supply(figures):
             print(line)

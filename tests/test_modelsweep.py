@@ -11,8 +11,9 @@ import logicbench  # noqa: E402
 import modelfit  # noqa: E402
 import modelsweep  # noqa: E402
 
-# threshold 0.52 mV and an offset that keeps every residual off the grid's tenths
-PARAMS = {"offset": 0.03e-3, "step": 1e-3, "half": 0.5e-3, "trip": 0.02e-3, "gain": 16.0}
+# threshold 0.27 mV and an offset that keeps every residual off the grid's tenths
+PARAMS = {"offset": 0.03e-3, "step": 1e-3, "half": 0.5e-3, "quarter": 0.25e-3, "trip": 0.02e-3,
+          "gain": 16.0}
 
 
 def ideal_rows(params):
@@ -25,13 +26,17 @@ def ideal_rows(params):
 
 
 def test_read_params(tmp_path):
-    card = ".model empref_fit empref_va\n+ gain=15.9\n+ half=0.0005\n+ offset=5e-05\n+ step=0.001\n+ trip=-2e-05\n"
+    card = (".model empref_fit empref_va\n+ gain=15.9\n+ half=0.0005\n+ offset=5e-05\n+ quarter=0.00025\n"
+            "+ step=0.001\n+ trip=-2e-05\n")
     (tmp_path / "model_params.spice").write_text("* fit\n" + card)
     params = modelsweep.read_params(tmp_path)
-    assert params["step"] == 1e-3 and params["trip"] == -2e-5
+    assert params["step"] == 1e-3 and params["trip"] == -2e-5 and params["quarter"] == 2.5e-4
 
     (tmp_path / "model_params.spice").write_text(card.replace("+ step=0.001\n", ""))
     with pytest.raises(modelfit.RunError, match="no step"):
+        modelsweep.read_params(tmp_path)
+    (tmp_path / "model_params.spice").write_text(card.replace("+ quarter=0.00025\n", ""))
+    with pytest.raises(modelfit.RunError, match="no quarter"):
         modelsweep.read_params(tmp_path)
     (tmp_path / "model_params.spice").write_text(card.replace("0.001", "1e-3x"))
     with pytest.raises(modelfit.RunError, match="not a number"):
@@ -42,43 +47,50 @@ def test_read_params(tmp_path):
 
 def test_sweep_figures_of_the_ideal_search():
     figures = modelsweep.sweep_figures(PARAMS, ideal_rows(PARAMS))
-    assert figures["codes"] == list(range(32))
+    assert figures["codes"] == list(range(64))
     assert figures["agree"] == 361
-    assert figures["low_mv"] == pytest.approx(-15.51)
-    assert figures["high_mv"] == pytest.approx(16.49)
-    assert figures["worst"][0] == pytest.approx(0.47)
-    assert figures["band_mv"] == pytest.approx((-15.5, 16.4))
+    # code 63 is 15.5 mV above mid code, and the code above it would turn 0.5 mV higher
+    assert figures["low_mv"] == pytest.approx(0.27 - 0.03 - 16)
+    assert figures["high_mv"] == pytest.approx(0.27 - 0.03 + 16)
+    assert figures["worst"][0] == pytest.approx(0.23)
+    assert figures["band_mv"] == pytest.approx((-15.7, 16.2))
     assert figures["beyond_below"] and figures["beyond_above"]
     assert figures["between_mv"] == []
-    assert figures["vref_all"][0] == pytest.approx(1.2 + 16e-3 * (0.03 - 18 + 15))
+    assert figures["vref_all"][0] == pytest.approx(1.2 + 16e-3 * (0.03 - 18 + 15.5))
+
+
+def test_residual_counts_the_half_bit():
+    assert modelsweep.residual(PARAMS, 0.0, 33) == pytest.approx(0.53e-3)
+    assert modelsweep.residual(PARAMS, 1e-3, 30) == pytest.approx(0.03e-3)
+    assert modelsweep.residual(PARAMS, 0.0, 63) == pytest.approx(15.53e-3)
 
 
 @pytest.mark.parametrize("larger", [0, 1])
-def test_largest_residual_and_points_beyond_half_a_step(larger):
+def test_largest_residual_and_points_beyond_a_quarter_step(larger):
     rows = ideal_rows(PARAMS)
     first, second = 100, 250
-    sizes = [0.49, -0.495] if larger else [0.495, -0.49]
+    sizes = [0.24, -0.245] if larger else [0.245, -0.24]
     for index, size in zip((first, second), sizes):
         mismatch_mv, code, _, vref = rows[index]
         rows[index] = (mismatch_mv, code, size, vref)
     mismatch_mv, code, _, vref = rows[180]
-    rows[180] = (mismatch_mv, code, 0.51, vref)
+    rows[180] = (mismatch_mv, code, 0.26, vref)
 
     figures = modelsweep.sweep_figures(PARAMS, rows)
-    assert figures["worst"][:2] == pytest.approx((0.51, rows[180][0]))
+    assert figures["worst"][:2] == pytest.approx((0.26, rows[180][0]))
     rows[180] = (mismatch_mv, code, 0.0, vref)
     figures = modelsweep.sweep_figures(PARAMS, rows)
-    assert figures["worst"][:2] == pytest.approx((0.495, rows[(first, second)[larger]][0]))
+    assert figures["worst"][:2] == pytest.approx((0.245, rows[(first, second)[larger]][0]))
     assert figures["between_mv"] == []
 
 
-def test_points_beyond_half_a_step_inside_the_band():
+def test_points_beyond_a_quarter_step_inside_the_band():
     rows = ideal_rows(PARAMS)
     mismatch_mv, code, _, vref = rows[180]
-    rows[180] = (mismatch_mv, code, -0.51, vref)
+    rows[180] = (mismatch_mv, code, -0.26, vref)
     figures = modelsweep.sweep_figures(PARAMS, rows)
     assert figures["between_mv"] == pytest.approx([mismatch_mv])
-    assert figures["between_largest_mv"] == pytest.approx(0.51)
+    assert figures["between_largest_mv"] == pytest.approx(0.26)
 
 
 def supply_table(line_v_per_v, bow):

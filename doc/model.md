@@ -8,15 +8,16 @@ on points that the fit did not use. Records too long for the transistors run on 
 
 ## Equations
 
-With T in kelvin, T0 = 300.15 K and c the code on the trim lines (the MSB line is active low):
+With T in kelvin, T0 = 300.15 K, c the five-bit code on trim[4:0] (the MSB line is active low) and
+h the half bit on trimh, the half-step code is C = 2c + h with mid code 32:
 
 | part | model |
 |---|---|
 | V_REF at mid code | V(T) = v0 + slope (T - T0) + bow (T - T0 - T ln(T/T0)) + curv f(T/T0); f is the curvature pair's net base current from the npn13G2 fits in Beta fit and curvature sizing |
 | supply to V_REF | H(s) = (b0 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2) on vdd - 3.3 V, s in units of 1/tau, written as a direct term b2/a2 and a strictly proper part |
-| offset at the OTA's inputs | x(c) = offset + mismatch + step (c - 16); mismatch is the sample's own offset |
-| V_REF after calibration | V(T) + gain (x(c) - offset), reached through a first-order lag loop_tau; held at V(T) while hold is high |
-| comparator during cal | cmp goes high when x(c) > half + trip, through a first-order lag cmp_tau, and is cleared while eq is high |
+| offset at the OTA's inputs | x(C) = offset + mismatch + step (c - 16) + half h; mismatch is the sample's own offset |
+| V_REF after calibration | V(T) + gain (x(C) - offset), reached through a first-order lag loop_tau; held at V(T) while hold is high |
+| comparator during cal | cmp goes high when x(C) > quarter + trip, through a first-order lag cmp_tau, and is cleared while eq is high |
 | supply current | iq0 + iq1 (T - T0) + iq2 (T - T0)^2 once vdd passes vdd_run |
 | ok | high once vdd passes vdd_ok with the logic rail present |
 
@@ -30,11 +31,21 @@ Bench model fits each group of parameters from its own transistor run:
 | v0, slope, bow, curv | V_REF of the IP at mid code at -40, 0, 27, 85 and 125 C, least squares (`benches/model_temp.sp`) |
 | iq0, iq1, iq2 | the supply current at the same five temperatures, quadratic |
 | b0, b1, b2, a1, a2 (tau = 1/(2 pi 1 kHz)) | supply to V_REF at 100 Hz to 10 kHz, linear rational fit (`benches/model_ip.sp`) |
-| offset, gain | the IP at codes 15, 16 and 17: the offset at mid code, and V_REF against the offset (`benches/model_ip.sp`) |
-| step | the OTA in bench trimstep's rig at codes 0, 16 and 31 (`benches/model_offset.sp`) |
-| half, trip | half = step/2; trip is the comparator's trip in bench cmpdecide's rig less the half step (`benches/model_trip.sp`) |
+| offset, gain | the IP at codes 30, 32 and 34: the offset at mid code, and V_REF against the offset (`benches/model_ip.sp`) |
+| step, half | the OTA in bench trimstep's rig at codes 0, 32, 33 and 63, least squares on c and h (`benches/model_offset.sp`) |
+| quarter, trip | quarter = half/2; trip is the comparator's trip in bench cmpdecide's rig at mid code less the quarter (`benches/model_trip.sp`) |
+
+The quarter unit is on only while cal is high, and then the OTA is a comparator whose own trip
+point adds to it. The two cannot be told apart in a transistor run, and only their sum places the
+search's thresholds. We therefore take the quarter as half of the fitted half bit, since its
+current is half a unit against the half bit's one unit, and leave the rest of the measured trip
+to the comparator.
 
 ## Fit at tt
+
+The records below were made before the sixth trial, with the five-bit trim, when the card's half
+was the half step switched on during cal and model_offset compared codes 8 and 24 of that code.
+They wait for the next `make model-records`.
 
 `make model-records` first runs `signoff sim signoff/empref.toml model --corner tt --out
 build/records/model`: bench model at tt, with the core and the OTA pair extracted and the other
@@ -80,11 +91,12 @@ and pair extracted, against the model with this card):
 build/records/model_sweep`. For each mismatch from -18.0 to +18.0 mV in 0.1 mV steps (361 cases)
 it runs one `benches/logic_case.sp`: the controller in d_cosim around the model with the card
 above and that mismatch, a 10 us supply ramp to 3.3 V, reset released at 1 us and a 1 MHz clock,
-for 400 us at 27 C. The final code and V_REF are read 0.5 us before the end of the run, with ready
-high and cal, hold and eq low. The residual is x(code) from the card.
-`build/records/model_sweep/mismatch_sweep.csv` holds every case. Every figure below is from these
-runs: the model with the tt card (fitted on the extracted core and pair) and the controller in
-d_cosim, 3.3 V, 27 C.
+for 400 us at 27 C. With the sixth trial it counts a residual within a quarter step as rounded,
+where the five-bit search below was judged against half a step. The final code and V_REF are
+read 0.5 us before the end of the run, with ready high and cal, hold and eq low. The residual is
+x(code) from the card. `build/records/model_sweep/mismatch_sweep.csv` holds every case. Every
+figure below is from these runs: the model with the tt card (fitted on the extracted core and
+pair) and the controller in d_cosim, 3.3 V, 27 C.
 
 | figure | result |
 |---|---|
@@ -112,7 +124,7 @@ each run has settled by its end. Half a step of residual is 8 mV of V_REF.
 
 ## V_REF against supply and temperature
 
-The same command runs `benches/model_sweep.sp`: the model alone at code 16 with cal, hold and eq
+The same command runs `benches/model_sweep.sp`: the model alone at mid code with cal, hold and eq
 low and the card above, in one DC sweep of temperature from -40 to 125 C in 1 C steps inside a
 sweep of the supply from 3.0 to 3.6 V in 50 mV steps (`dc temp -40 125 1 vsup 3.0 3.6 0.05`).
 The box TC comes from `tools/boxtc.py`. `build/records/model_sweep/supply_temp.csv` holds the
@@ -143,9 +155,9 @@ of its curve is more than 0.218 mV (vref_err_mv) from the transistors'.
 - Under hold and cal V_REF is held at its mid-code value V(T). What the transistors' V_REF does
   during the search, held by ihold, is not fitted.
 - No noise.
-- One corner. The card is fitted at tt, and step, offset, gain, half and trip do not move with
-  temperature or supply. A slow_cold or fast_hot record needs a fit at that corner. The supply
-  term does not depend on temperature.
+- One corner. The card is fitted at tt, and step, half, quarter, offset, gain and trip do not
+  move with temperature or supply. A slow_cold or fast_hot record needs a fit at that corner.
+  The supply term does not depend on temperature.
 - The mismatch is one offset at the OTA's inputs. The core's own mismatch, which gives the PTAT
   error after calibration in TC of calibrated parts, is not in the model.
 
