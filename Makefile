@@ -52,9 +52,16 @@ build/extracted/core_lumped.spice: build/gds/core.gds tools/lumpcaps.py
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/layout_png.py
 
-# one power-up at typical, with calibration
+# One power-up at typical, with calibration. The --at values collapse the conditions that rows
+# on bench startup add (the 1 ms ramp, 3.6 V at 125 C) onto this one run.
 sim: ctrl model layout extraction
-	signoff sim signoff/empref.toml startup --corner tt
+	signoff sim signoff/empref.toml startup --corner tt --at ramp_us=10 --at vdd=3.3 --at temp=27 --out build/sim
+	@echo "== power-up at tt, 3.3 V, 27 C, 10 us ramp"
+	@awk '$$2 == "=" && $$1 == "vref_v" { printf "V_REF           %.4f V\n", $$3 } \
+		$$2 == "=" && $$1 == "t_start_us" { printf "start-up time   %.1f us\n", $$3 } \
+		$$2 == "=" && $$1 == "idd_ua" { printf "supply current  %.2f uA\n", $$3 } \
+		$$2 == "=" && $$1 == "trim_code" { printf "code found      %d of 63, mid code 32\n", $$3 }' \
+		build/sim/spec/startup/*/run.log
 
 pytest: ctrl model layout extraction
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 * empref power-up with calibration: offset at the OTA's inputs before and after, V_REF, code
 .include $ROOT/benches/powerup.inc
-.save v(vref) v(hold) v(cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh)
+.save v(vref) v(ready) v(hold) v(cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh)
 .save v(xdut.xloop.inp) v(xdut.xloop.inn)
 
 .control
@@ -9,6 +9,9 @@ let tstop = ramp + @vrun[dc] * 1u
 tran 500n $&tstop
 let half = @vlog[dc] / 2
 let vin = v(xdut.xloop.inp) - v(xdut.xloop.inn)
+meas tran t_ready when v(ready)=$&half rise=1
+let ready_us = t_ready * 1e6
+echo ready_us = $&ready_us
 
 * before: closed loop at mid code, just before hold is raised
 meas tran t_hold when v(hold)=$&half rise=1

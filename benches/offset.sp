@@ -1,5 +1,5 @@
 * empref offset calibration: one power-up of one mismatch sample at 27 C
-.param ramp_us=10 run_us=400 vlogic_off_us=1e6
+.param ramp_us=10 run_us=270 vlogic_off_us=1e6
 * Each run is one mismatch sample: signoff supplies the kit's mismatch models of every device
 * (MOS, HBT, resistor, capacitor) and the sample's seed.
 .include $ROOT/benches/calrun.inc

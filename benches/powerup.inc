@@ -16,6 +16,11 @@ vlog vlogic_src 0 dc {vlogic} pwl(0 {vlogic} {vlogic_off_us*1u} {vlogic} {vlogic
 rlog vlogic_src vlogic 10
 vgnd vss 0 0
 
+* A power-up is settling and one slow search, so its truncation tolerance is looser than the
+* static benches'. Every figure of the power-up benches agreed with reltol=1e-4 to within a few
+* uV (doc/calibration.md), at about half the CPU time.
+.options reltol=1e-3
+
 * reset and clock through 1 kOhm; reset enters by a buffer on the logic rail
 vrst rst_src 0 pwl(0 0 1u 0 1.02u {vlogic})
 rrst rst_src rst_in 1k
@@ -24,7 +29,11 @@ xbrst rst_buf rst_in vlogic vss sg13g2_buf_1
 * The clock reaches the controller straight from its source, with a pin's load. A
 * transistor-level buffer on it triples the run time, and it sits between no analog block and
 * the logic.
-vclk clk_src 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
+* The clock stops 200 cycles after the ramp, at least 30 us after ready. Past ready the
+* controller changes no line, and here the clock reaches no analog node, while each edge costs
+* the simulator about 15 time steps. The decks that read ready fail if it has not risen by
+* then.
+vclk clk_src 0 pulse(0 {vlogic} 0.5u 20n 20n 480n 1u {ramp_us+200})
 rclk clk_src clk_buf 1k
 cclk clk_buf 0 5f
 xbcmp cmp_buf cmp vlogic vss sg13g2_buf_1

@@ -1,5 +1,5 @@
 * empref start-up: supply ramp, calibration, settling, supply current and HBT stress
-.param ramp_us=10 run_us=400 vlogic_off_us=1e6
+.param ramp_us=10 run_us=270 vlogic_off_us=1e6
 .include $ROOT/benches/powerup.inc
 .save v(vref) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh) i(vsup) v(vdd) v(hold) v(cal)
 .save v(xdut.xloop.a) v(xdut.xloop.xcore.e8) v(xdut.xloop.xcurv.cc) v(xdut.xloop.xcurv.cd) v(xdut.xloop.xbias.qc)

@@ -34,10 +34,11 @@ pending names a part that is not built yet, and stands in signoff/pending.
      - Keep-or-clear always ends on the code below the null, so the residual lies anywhere in
        [0, 1) mV.
      - breaks offset_cal
-     - A half-step unit in the trim DAC, on during cal only, moves each comparison to a
-       mid-step, so the search rounds to within 0.5 mV.
-     - row offset_cal (bench offset, 20 samples); bench logic's cases 0.05 step either side of
-       each threshold, row logic_bench
+     - A quarter unit in the trim DAC, on during cal only, moves each comparison a quarter step
+       below the code under trial. With the half bit as a sixth trial the search rounds to
+       within 0.25 mV (it was a half unit and 0.5 mV with five trials).
+     - rows offset_cal and offset_residual (bench offset, 20 samples); bench logic's cases 0.05
+       step either side of each of the 63 thresholds, row logic_bench
    * - F4
      - With out cut from vref, stage 2 trips at its whole current, about five times its
        closed-loop current, and out1 moves by about 50 mV (0.1 to 0.4 mV input-referred, the
@@ -65,18 +66,20 @@ pending names a part that is not built yet, and stands in signoff/pending.
      - The trim step is a current against a weak-inversion gm1, so a part calibrated at 27 C
        drifts with temperature by a share of its correction, which no locked row sees.
      - risk to the product's TC
-     - The tail is PTAT, so the weak-inversion gm1 is flat, and the DAC units come from I_Z
-       through a local unit reference at the units' own length, so the step is flat too
-       (1.008 to 1.045 mV over temperature and corners).
-     - bench trimstep at -40, 27 and 125 C, own row trim_step; TC of calibrated mismatch
-       samples recorded by ``make calibrated-tc`` (misses, listed in signoff/pending)
+     - The DAC's units copy a local reference at their own length. Units of I_Z still left a
+       step 4% low at -40 C and 6% high at 125 C, since the pair's gm/Id falls as its
+       inversion level rises with I_P. The reference is now I_Z less a share of I_P, and the
+       step stays within 0.6% of its 27 C value at every corner (design review R4).
+     - bench trimstep at -40, 27 and 125 C, rows trim_step and trim_step_flat; TC of
+       calibrated mismatch samples recorded by ``make calibrated-tc`` (misses, listed in
+       signoff/pending)
    * - F8
      - At slow_cold the supply pin never crosses 3.0 V through its source resistance; on the
        1 ms ramp calibration can end before 3.0 V; the sequence is about 100 cycles.
      - breaks startup and startup_slow_ramp
      - t_start counts from the source's programmed ramp reaching 3.0 V to the later of ready
        and V_REF's last entry into its 0.5% band, and is 0 where both come first. The sequence
-       is now 142 cycles from ok (see the controller's page).
+       is now 146 cycles from ok (see the controller's page).
      - rows startup and startup_slow_ramp (bench startup); ``make offset-slow-ramp`` runs the
        offset bench on the 1 ms ramp at fast_hot, recorded in doc/calibration.md
    * - F9
@@ -170,8 +173,8 @@ the whole circuit.
      - trimstep printed only the average step, so a bit of the wrong weight hid in it (a
        one-unit LSB drawn as two reads 1.04 to 1.08 mV and passes).
      - a DAC fault passes trim_step
-     - trimstep also toggles each bit alone from mid code. The worst bit is within 0.08 LSB of
-       its binary weight at every corner and temperature.
+     - trimstep also toggles each bit alone from mid code, and the half bit. The worst bit is
+       within 0.08 LSB of its binary weight at every corner and temperature.
      - row trim_bits; the planted fault trim_lsb_double (0.92 LSB) is caught by it
    * - B7
      - tools/boxtc.py took the span of whatever sweep it was given and accepted a sweep too
@@ -215,3 +218,77 @@ spread of V_REF after calibration is the stretch row vref_sigma: 18.5 mV sigma (
 20 samples, schematic), of which the core accounts for 16.2 mV and the residual offset for 4.2 mV
 (``make vref-sigma``, recorded in doc/failures.md). The plan's estimate for the HBT area mismatch
 of the core alone was 13 mV at four Q1 units.
+
+Review of the plan for the offset null, the TC trim and the buffer
+------------------------------------------------------------------
+
+The plan for the next parts (the offset null to half a step, a one-temperature TC trim and a
+buffered output) was reviewed by reading and by hand calculation, with a scratch model of the
+core built from the cells' unit counts that reproduces the loop's 15.9 mV/mV. Then the drawn core,
+the model and the logic were reviewed as built (C1, C2). Parts that are not built yet are named
+as such in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - A sink at Q8's node keeps a = b, so it reaches V_REF about 9 times, not the 16 times of
+       an offset at the OTA's inputs. One unit size for both signs cannot give both the range
+       and the step of the TC trim.
+     - breaks the TC trim's range or step
+     - Each polarity of the TC trim is sized on its own (about 4.5 nA a unit at Q8's node,
+       3.5 nA at node a), with a least-step row so that a group drawn one unit short is caught.
+     - not built yet: the TC trim, its bench tcstep and its planted fault
+   * - R2
+     - A large negative TC code applied while the bias comes up holds a below b, so the V_REF
+       kick never ends and ok never rises.
+     - breaks startup and iq for a trimmed part
+     - The controller forwards the TC code only from the end of its settle state and clears it
+       when ok falls.
+     - not built yet: bench startup at TC codes -63 and +63
+   * - R3
+     - TC trim units mirrored straight from the np rail into long channels drift over
+       temperature as the offset DAC's first cut did.
+     - breaks the TC trim's shape
+     - A local unit reference at the units' own length, fed from np through a stack.
+     - not built yet: the TC trim's shape row at every corner
+   * - R4
+     - The offset DAC's step drifted by about 5% each way over temperature while the offset
+       that it cancels does not, 1.53 mV at V_REF for each code from mid, which a trim at 27 C
+       neither sees nor cancels. The search's residual of up to 0.5 mV adds up to 4.4 mV of
+       tilt once a one-temperature trim is applied.
+     - breaks a trimmed part's TC
+     - The DAC's unit reference is I_Z less a share of I_P, so the step follows gm1, and a sixth
+       trial decides a 0.5 mV half bit with a quarter unit in cal, so the search rounds to
+       0.25 mV.
+     - rows trim_step_flat (bench trimstep, every corner at -40, 27 and 125 C, at most 1%),
+       offset_residual (bench offset, 20 samples, at most 0.35 mV) and trim_bits (the half bit
+       against half a step); ``make calibrated-tc``, recorded in doc/calibrated_tc.md
+   * - R5
+     - With the 7 uA that 20 uA leaves at fast_hot, a buffer cannot reach 55 deg at 1 nF and
+       settle within 10 us.
+     - breaks the buffer's phase margin or settling
+     - The buffer's load is 10 to 100 pF, and a Miller buffer with about 4 uA in its output
+       device settles in about 5 us at 100 pF.
+     - not built yet: the buffered output and its rows
+   * - C1
+     - CI took 195 core-minutes of CPU on 8 cores and 172 pinned to two cores, where it ran 89
+       minutes. A machine may have two cores and CI is stopped at 120 minutes.
+     - no later work could land
+     - The power-up decks run at reltol=1e-3 with 20 ns clock edges, stop 270 us after the
+       ramp, and stop their clock 200 cycles after the ramp. CI_FIGURES
+     - the README's CI times; the before and after of every power-up figure in
+       doc/calibration.md
+   * - C2
+     - After calibration four of six mismatch samples reach 51.6 to 67.3 ppm/C, a PTAT error
+       of the core's HBT mismatch that the offset null cannot touch.
+     - the product misses its headline TC on most real dies
+     - The TC trim (R1 to R4).
+     - ``make calibrated-tc`` (doc/calibrated_tc.md), listed in signoff/pending until the TC
+       trim is built

@@ -88,6 +88,21 @@ block testbenches at the typical corner unless the entry says otherwise.
   high, so the kick never reaches the shared rails.
 - **Out stalled near 2.3 V and decisions took 4.1 us.** With 1 pF hold caps the kicks onto the
   held gates cut stage 2's net current. 3.7 pF hold caps and a smaller stage-2 NMOS fixed it.
+- **The trim step still drifted by -4% and +6% with units from I_Z.** The input pair runs in
+  moderate inversion (gm/Id near 22 against about 30 in weak inversion), and its gm/Id falls as
+  I_P raises its inversion level with temperature, so a flat unit gave a rising step at every
+  corner (0.972 to 1.068 mV at tt). The unit reference is now I_Z / 2 less I_P / 13, turned
+  round 7:4 into the 12-finger diode, and the step stays within 0.57% of its 27 C value (bench
+  trimstep, every corner, extracted pair). A first cut with I_P / 12 over-corrected (+0.6% at
+  -40 C, -0.5% at 125 C), because the real mirrors' errors moved the best ratio.
+- **A cal-high window in bench trimstep oscillated by 100 mV.** With cal high the Miller
+  capacitor moves to the diode node, so the follower rig has no compensation. The quarter unit
+  was measured instead with operating points in a scratch deck, with the DAC's cal pin driven
+  apart from the OTA's: -0.249 to -0.251 of a step at every corner at -40, 27 and 125 C.
+- **Operating points of the trim rig landed in false states.** Gmin and source stepping failed
+  in about one point in eight, and the pseudo-transient stopped with I_Z still rising (a step of
+  0.85 mV at tt and 0 C). Node sets on the bias rails fixed every point from -40 to 125 C, and
+  bench trimstep compares its 27 C operating points with its own transient.
 - **Systematic offset of -0.18 mV.** The first stage-2 NMOS (2u/2u) left out1 96 mV above the
   diode node. It is now 2.5u/1u.
 
@@ -171,6 +186,10 @@ block testbenches at the typical corner unless the entry says otherwise.
 - **Icarus 13 does not take `inside`.** The reset test stopped at "inside expressions not
   supported yet". The two lines of the controller that used it now compare the state with each
   value, which Verilator and the flow's Yosys read as the same logic.
+- **The reset test's own search stopped the whole logic bench.** Its first six-trial version
+  ended with `$fatal` when the search missed the null, so on the planted controller fault the
+  bench exited before it printed logic.failures. The reset test's search is now counted as the
+  case reset_search.
 - **A clean route leaves the flow's DRC and antenna reports empty.** With no violation the stock
   flow writes `5_route_drc.rpt` and `drt_antennas.log` with nothing in them, which a missing
   report would look like. The flow script reads detailed routing's own count from its JSON
