@@ -66,4 +66,17 @@ echo vce_max_v = $&vce_max_v
 let code = (v(trim4) lt $&half) * 32 + (v(trim3) gt $&half) * 16 + (v(trim2) gt $&half) * 8
 let code = code + (v(trim1) gt $&half) * 4 + (v(trim0) gt $&half) * 2 + (v(trimh) gt $&half)
 meas tran trim_code find code at=$&tlast
+
+* peak supply current, the worst 1 us average of the run, from its charge on a 20 ns grid
+let charge = integ(i(vsup))
+set runplot = $curplot
+setplot new
+let window_time = vector(floor(tstop / 20n) + 1) * 20n
+setscale window_time
+let charge_grid = interpolate({$runplot}.charge)
+let points = length(charge_grid)
+let window_avg = (charge_grid[50,points-1] - charge_grid[0,points-51]) / 1u
+let idd_peak_ua = -vecmin(window_avg) * 1e6
+echo idd_peak_ua = $&idd_peak_ua
+setplot $runplot
 .endc

@@ -25,7 +25,10 @@ xmn6 pz fbi qb vss sg13_hv_nmos w=4u l=2u          ; follower that holds VBE acr
 * of rz's node so that the loop settles without ringing. The follower mpf lifts the collector
 * by its VSG to mn6's gate, so q1's VCE is about VBE, not VBE plus mn6's VGS (1.56 V at ss and
 * -40 C without it). The level above ties fbo to fbi; the bias loop bench breaks the loop there.
-xmp7 qc pb vdd vdd sg13_hv_pmos w=1u l=8u         ; about 65 nA collector bias
+* On a slow supply ramp mn6 has no headroom below about 1.6 V of vdd, q1 gets no base current and
+* mp7 alone would pull qc up with vdd. mpdrop keeps qc a PMOS threshold under vdd until then.
+xmp7 qcs pb vdd vdd sg13_hv_pmos w=1u l=8u        ; about 65 nA collector bias
+xmpdrop qc qc qcs vdd sg13_hv_pmos w=0.5u l=8u    ; narrow and long for the most drop at nA, 0.72 V at ss and -40 C
 xq1 qc qb vss vss npn13G2 Nx=1                    ; one unit, VBE near 0.6 V at 27 C
 xrz qb vss vss rppd w=0.5u l=232.4u b=39          ; about 4.8 MOhm, VBE/rz near 125 nA at 27 C
 xcq qc vss cap_cmim w=20u l=20u                   ; about 0.6 pF compensation

@@ -23,11 +23,20 @@ xqd_1 cd bd vss vss npn13G2 ; second unit of Qd
 * While the start-up kicks the bias, preset pulls both sense gates down, so every gate of the two
 * mirror chains starts on its conducting side and relaxes onto the base current from there. From
 * the off side the nA base current alone had to slew them, for hundreds of us.
-* The preset is not weak once the rails are up: about 3.4 uA a sense gate, which the chains copy
-* into about 0.44 mA at 3.3 V. It lasts only while run is low, about 5 us on the 10 us ramp (up to
-* 0.19 mA from the supply at tt), and at under 0.7 V of vdd on the 1 ms ramp, where it draws nothing.
-xpresc sc preset vss vss sg13_hv_nmos w=0.5u l=20u ; long, the least drive of a minimum-width switch at this length
-xpresd sd preset vss vss sg13_hv_nmos w=0.5u l=20u ; as xpresc
+* The pull-down is a copy of pb, not a switch to vss. The chains multiply it by about 85, and a
+* switch's 3.4 uA a gate came to 0.19 mA from the supply.
+xmprunl runl preset vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum inverter
+xmnrunl runl preset vss vss sg13_hv_nmos w=0.5u l=0.5u ; as xmprunl
+xmpson pfeed runl vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; switch, drops a few mV at the feed's current
+xmpfeed pset pb pfeed vdd sg13_hv_pmos w=1u l=4u ; half a pb unit, about 0.12 uA a sense gate once pb runs
+xmnset pset pset vss vss sg13_hv_nmos w=1u l=4u ; diode of the two pull-downs
+xmnsoff pset runl vss vss sg13_hv_nmos w=0.5u l=0.5u ; grounds pset once preset falls
+* Each pull-down has a long switch at its foot. Without it, an off pull-down leaked 9 pA at 125 C,
+* 1% of the sense current, and moved V_REF by 24 uV at fast_hot.
+xpresc sc pset presc vss sg13_hv_nmos w=1u l=4u ; 1:1 with xmnset
+xpresd sd pset presd vss sg13_hv_nmos w=1u l=4u ; as xpresc
+xswc presc preset vss vss sg13_hv_nmos w=0.5u l=20u ; long, for little leakage
+xswd presd preset vss vss sg13_hv_nmos w=0.5u l=20u ; as xswc
 * The preset also holds the collectors low. With the followers' drains pulled down, Qc and Qd
 * have no base drive, and the holders lifted cc to 1.48 V while vdd ramped.
 xclc cc preset vss vss sg13_hv_nmos w=0.5u l=2u ; sinks the 0.5 uA feed with a few mV across it

@@ -270,7 +270,7 @@ def loop(runs, path):
 LANE = 0.7
 CODE_BAND = 2.4
 STARTUP_NAMES = ["time", "v(vdd)", "v(vref)", "v(hold)", "v(cal)", "v(ready)",
-                 "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+                 "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(trimh)"]
 
 
 def powerup(runs, path):
@@ -284,9 +284,9 @@ def powerup(runs, path):
     half = found["vlogic"] / 2
     time_us = wave["time"] * 1e6
 
-    # as the decks count it: trim4 low is 16, so the reset state is mid code
-    code = 16 * (wave["v(trim4)"] < half)
-    for bit, weight in (("v(trim3)", 8), ("v(trim2)", 4), ("v(trim1)", 2), ("v(trim0)", 1)):
+    # as the decks count it, in half steps: trim4 low is 32, so the reset state is mid code
+    code = 32 * (wave["v(trim4)"] < half)
+    for bit, weight in (("v(trim3)", 16), ("v(trim2)", 8), ("v(trim1)", 4), ("v(trim0)", 2), ("v(trimh)", 1)):
         code = code + weight * (wave[bit] > half)
 
     figure, (supply_axes, logic_axes) = plt.subplots(2, 1, figsize=SIZE, sharex=True, layout="constrained")
@@ -303,14 +303,14 @@ def powerup(runs, path):
     for lane, (name, colour) in enumerate(lanes):
         logic_axes.plot(time_us, lane + LANE * wave[f"v({name})"] / found["vlogic"], color=colour)
     band = len(lanes) + 0.1
-    logic_axes.step(time_us, band + CODE_BAND * code / 31, where="post", color="black", linewidth=1)
+    logic_axes.step(time_us, band + CODE_BAND * code / 63, where="post", color="black", linewidth=1)
     logic_axes.set_yticks([lane + LANE / 2 for lane in range(len(lanes))], [name for name, _ in lanes])
     logic_axes.set_ylim(-0.2, band + CODE_BAND + 0.2)
     logic_axes.set_xlabel("time (us)")
     logic_axes.grid(True, axis="x", alpha=0.3)
     code_axes = logic_axes.secondary_yaxis(
-        "right", functions=(lambda y: (y - band) * 31 / CODE_BAND, lambda c: band + CODE_BAND * c / 31))
-    code_axes.set_yticks([0, 8, 16, 24, 31])
+        "right", functions=(lambda y: (y - band) * 63 / CODE_BAND, lambda c: band + CODE_BAND * c / 63))
+    code_axes.set_yticks([0, 16, 32, 48, 63])
     code_axes.set_ylabel("trim code", fontsize=9)
     supply_axes.set_xlim(time_us[0], time_us[-1])
     title(supply_axes, "Power-up with calibration",

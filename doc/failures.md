@@ -43,14 +43,19 @@ block testbenches at the typical corner unless the entry says otherwise.
   and a weak preset pulls both sense gates down while the start-up kicks the bias, so every gate
   starts on its conducting side. V_REF now moves by less than 1 uV over the last 100 us of a 400 us run
   at every corner (bench startup), and the benches print that drift under its own row.
-- **The preset draws up to 0.19 mA while run is low (open).** Its NMOS (0.5u/20u) carries about
-  3.4 uA a sense gate at 3.3 V, not the 0.2 uA first written beside it, and the chains copy that
-  into about 0.44 mA (curvature term alone with its rails held, tt). In the whole circuit the
-  supply carries up to 0.19 mA at tt and 0.10 mA at fast_hot for the 5 us before run rises on the
-  10 us ramp. On the 1 ms ramp run rises below 0.7 V of vdd and the preset draws nothing (bench
-  startup's rig with the supply current written out). The specification's current limit is on
-  the settled part and is met; a preset limited by a bias rail would cut this start-up current
-  and is still to be tried.
+- **The preset drew up to 0.19 mA while run was low.** Its pull-downs were 0.5u/20u switches
+  with the supply on their gates, about 3.4 uA a sense gate, and the two mirror chains multiply
+  that by about 85. Each pull-down is now a copy of half a pb unit, fed only while preset is
+  high. The largest 1 us average of the supply current fell from 173, 274 and 87 uA to 32, 48
+  and 20 uA at tt, slow_cold and fast_hot (bench startup, 10 us ramp, schematic with the
+  extracted core), and V_REF settles as before.
+- **The pb-copy pull-downs leaked at 125 C.** An off 1u/4u pull-down leaked 8.7 pA at fast_hot,
+  ten times the switch that it replaced and 1% of the sense current, and V_REF fell by 24 uV. A
+  0.5u/20u switch at the foot of each pull-down brought the leak to 0.85 pA.
+- **A weaker bias kick raised the power-up current.** The rest of the peak at slow_cold is the
+  bias kick (about 24 uA), the V_REF kick (9 uA), stage 2 (3 uA) and the capacitance on vdd
+  (12 uA). With xmpkick at 1u/4u the peak rose to 71.5 uA at tt (block deck, 10 us ramp), and
+  the run stopped with "timestep too small" at slow_cold, so the kick stays at 1u/1u.
 - **The preset lifted Qc's collector to 1.48 V.** With the followers' drains held low, Qc had no
   base drive while vdd ramped, and its holder pulled cc up to 1.48 V at 6.9 us (bench startup, tt,
   largest VCE through the run). The preset now also holds both collectors low, and the largest
@@ -64,13 +69,14 @@ block testbenches at the typical corner unless the entry says otherwise.
 - **The bias cell's npn13G2 sat at VCE 1.555 V at slow_cold.** Its collector was VBE plus mn6's
   VGS. A PMOS follower in its own well now lifts the collector by its VSG to mn6's gate, so the
   collector sits near VBE (0.49 to 0.80 V at 3.6 V over -40 to 125 C at all three corners).
-- **On a 1 ms supply ramp the bias cell's q1 sees up to 1.58 V (open).** Below about 1.6 V of
-  vdd, mn6 has no headroom, q1 gets no base current, and mp7 pulls its collector up with vdd:
-  1.35 V at tt (vdd 1.38 V) and 1.58 V at slow_cold (vdd 1.60 V), at tens of nA (bench startup
-  with ramp_us=1000, collectors written out). Once the cell runs, VCE is 0.69 V. An NMOS
-  diode from qc to qb, meant to pass mp7's current into the base, clamped only to 1.51 V at
-  slow_cold, since a cold thick-oxide VT plus the drop on rz is near that, and it leaked into the
-  base when hot, so it was not kept. The case stays listed in signoff/pending.
+- **On a 1 ms supply ramp the bias cell's q1 saw up to 1.58 V.** Below about 1.6 V of vdd, mn6
+  has no headroom, q1 gets no base current, and mp7 pulled the collector up with vdd: 1.35 V at
+  tt and 1.58 V at slow_cold, at tens of nA. An NMOS diode from qc to qb, meant to pass mp7's
+  current into the base, clamped only to 1.51 V at slow_cold and leaked into the base when hot.
+  A PMOS diode (mpdrop, 0.5u/8u) between mp7 and the collector now keeps it a threshold below
+  vdd (0.72 V at ss and -40 C) until the loop runs. The largest VCE on the 1 ms ramp is 0.81,
+  0.69 and 0.51 V at slow_cold, tt and fast_hot (bench startup, ramp_us=1000), and the bias
+  loop's phase margin is unchanged (bench biasloop).
 - **lsup kept its state when vlogic was lost.** A shifter that was high when vlogic fell stayed
   high, so a loss during the search left the loop open on ihold. vlsense now detects the rail
   (a thick-oxide NMOS on vlogic against 30 nA), and its lost output pulls every shifter's set
