@@ -16,9 +16,8 @@ vlog vlogic_src 0 dc {vlogic} pwl(0 {vlogic} {vlogic_off_us*1u} {vlogic} {vlogic
 rlog vlogic_src vlogic 10
 vgnd vss 0 0
 
-* A power-up is settling and one slow search, so its truncation tolerance is looser than the
-* static benches'. Every figure of the power-up benches agreed with reltol=1e-4 to within a few
-* uV (doc/calibration.md), at about half the CPU time.
+* A power-up is settling and one slow search, so its tolerance is looser than the static
+* benches'. Its figures agree with reltol=1e-4 (doc/calibration.md) at a third of the CPU time.
 .options reltol=1e-3
 
 * reset and clock through 1 kOhm; reset enters by a buffer on the logic rail

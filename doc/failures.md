@@ -140,6 +140,17 @@ block testbenches at the typical corner unless the entry says otherwise.
   with gmin or rshunt changed, so it is a convergence failure of the HBT model and not of the
   circuit. abstol=1e-13 is now in the configuration's options.
 
+- **The power-up benches at reltol=1e-3 stopped with "timestep too small".** Three of 20
+  samples of bench offset stopped between 8.3 and 8.4 us of the 10 us ramp, with the trouble in
+  the bias cell's q1 or a core HBT, and bench vlloss stopped at tt and fast_hot as vlogic fell
+  through the lsup latches' threshold. With the PMOS diode on q1's collector, bench trimstep at
+  fast_hot and 27 C also stopped, at 0.46 us of its ramp and at reltol=1e-4: near zero supply
+  that collector hangs between two devices that are both off. tighter abstol, gmin, itl4 and
+  trtol did not help. A shunt of 1 fS from every node to ground (rshunt=1e15 in the
+  configuration's options) brought every offset sample and the trimstep run through, and vlloss
+  keeps reltol=1e-4 (a tenth of a pA per volt would have been enough for the samples, but not
+  for vlloss). reltol=1e-4 costs three times the CPU of 1e-3 on a power-up.
+
 ## Stretch rows
 
 - **V_REF sigma after calibration misses the 4 mV stretch (attempts 1 to 3).**
