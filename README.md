@@ -1,11 +1,13 @@
 # empref
 
 empref is a 1.2 V bandgap reference hard IP on IHP SG13G2 for an automotive sensor-interface
-chip. It runs from 3.0 to 3.6 V over -40 to 125 C on about 9 uA, and it nulls its own amplifier
-offset at every power-up. Its curvature is compensated exponentially: the base current of an
-npn13G2 fed a PTAT current goes into the core's output resistor, with a flat-fed twin that takes
-the term's slope back out, so the hbt corners change only its size. A SystemVerilog controller
-runs the offset search from a 1 MHz clock on a 1.2 V logic rail, through level shifters.
+chip. It runs from 3.0 to 3.6 V over -40 to 125 C on about 9.5 uA, and it nulls its own
+amplifier offset to within about a quarter of a millivolt at every power-up. Its curvature is
+compensated exponentially: the base current of an npn13G2 fed a PTAT current goes into the
+core's output resistor, with a flat-fed twin that takes the term's slope back out, so the hbt
+corners change only its size. A SystemVerilog controller
+runs a six-trial offset search (five 1 mV bits and a 0.5 mV half bit) from a 1 MHz clock on a
+1.2 V logic rail, through level shifters.
 
 Everything here is transistor level in ngspice, from hand-written SPICE subcircuits in `cells/`,
 with the controller compiled by Verilator into ngspice's d_cosim. The bipolar core and the OTA's
@@ -23,26 +25,26 @@ The integrator's view is `doc/datasheet.md`.
  vdd ──┬──────────┬───────────────────────┬────────────────┬──────────────┐
        │ bias     │ ota                   │ curv           │ startup      │
        │ pb pz    │  ota_pair + trimdac   │  Qc on 2 I_P   │  kicks bias  │
-       │ np nz    │  (5 bit, half step)   │  Qd on 2 I_Z   │  and V_REF,  │
+       │ np nz    │  (5 bit + half bit)   │  Qd on 2 I_Z   │  and V_REF,  │
        │ rails    │  stage 2, Cc+Rz->vref │  base currents │  ok          │
        │          │     out ──[s_out]──┐  │  x41 in, x61   │              │
        │          │  inp,inn <─[s_in]──┼──│  out of t      │              │
        │ ihold ───┼────[s_hold]────────┴── vref ── R0 ── t ─┬─ R2a ── a ── Q1 (4 units) ∥ R3a
        │ isink <──┼── out while cal      (10 pF)           └─ R2b ── b ── R1 ── Q8 (32) ∥ R3b
  vss ──┴── calsw holds s_in, s_out, s_hold, isink
- lsup x8: trim[4:0] cal hold eq (vlogic -> vdd)     lsdn x2: out -> cmp, ok (vdd -> vlogic)
+ lsup x9: trim[4:0] trimh cal hold eq (vlogic -> vdd)   lsdn x2: out -> cmp, ok (vdd -> vlogic)
  empref_ctrl (SystemVerilog, vlogic, 1 MHz clk, rst_n): offset search at power-up, holds the code
 ```
 
 | cell | what it is |
 |---|---|
 | core | Kuijk core: Q1 of 4 npn13G2 units, Q8 of 32, each its own instance; R0, R1, R2, R3 in rppd |
-| curv | Qc and Qd at the same density; the sink and source mirrors of their base currents (gains 41 and 61 from `make betafit`) |
+| curv | Qc and Qd at the same density; the sink and source mirrors of their base currents (gains 41 and 61 from `make betafit`); a power-up preset fed from a copy of pb |
 | ota_pair | sg13_hv PMOS input pair, 20 um2 a device, with dummies |
-| trimdac | binary unit sinks from I_Z on the OTA load, 1 mV steps from -16 to +15 mV, and a half step during cal |
+| trimdac | binary unit sinks on the OTA load from a reference of I_Z less a share of I_P, so the step follows gm1: 1 mV steps from -16 to +15 mV, a 0.5 mV half bit, and a quarter step during cal |
 | ota | two-stage Miller OTA holding ota_pair and trimdac; Cc and Rz hang from vref |
 | calsw | input, output and hold switches, ihold and its twin isink |
-| bias | beta multiplier for I_P (PTAT) and a VBE/R share for I_Z (flat), four gate rails |
+| bias | beta multiplier for I_P (PTAT) and a VBE/R share for I_Z (flat), four gate rails; a PMOS diode holds its HBT's collector under vdd on a slow ramp |
 | startup | run latch, bias and V_REF kicks, and ok once the bias runs and vdd is high enough |
 | lsup, lsdn | level shifters between the logic rail and vdd |
 | vlsense | logic rail present; while it is missing, every lsup output is forced low |

@@ -140,16 +140,20 @@ block testbenches at the typical corner unless the entry says otherwise.
   with gmin or rshunt changed, so it is a convergence failure of the HBT model and not of the
   circuit. abstol=1e-13 is now in the configuration's options.
 
-- **The power-up benches at reltol=1e-3 stopped with "timestep too small".** Three of 20
-  samples of bench offset stopped between 8.3 and 8.4 us of the 10 us ramp, with the trouble in
-  the bias cell's q1 or a core HBT, and bench vlloss stopped at tt and fast_hot as vlogic fell
-  through the lsup latches' threshold. With the PMOS diode on q1's collector, bench trimstep at
-  fast_hot and 27 C also stopped, at 0.46 us of its ramp and at reltol=1e-4: near zero supply
-  that collector hangs between two devices that are both off. tighter abstol, gmin, itl4 and
-  trtol did not help. A shunt of 1 fS from every node to ground (rshunt=1e15 in the
-  configuration's options) brought every offset sample and the trimstep run through, and vlloss
-  keeps reltol=1e-4 (a tenth of a pA per volt would have been enough for the samples, but not
-  for vlloss). reltol=1e-4 costs three times the CPU of 1e-3 on a power-up.
+- **The power-up benches at reltol=1e-3 stopped with "timestep too small".** In two full runs
+  four of 20 samples of bench offset stopped between 8.3 and 8.5 us of the 10 us ramp, and the
+  1 ms ramp at fast_hot at 715 us, each with the trouble in the bias cell's q1 (once in a core
+  HBT). At that moment q1 is just turning on, with its collector a few mV above its base, so its
+  VBE loop closes from zero gain. The kit's self-heating is not the cause: with it off in a
+  scratch copy of the model, a sample stopped at the same time. A tighter abstol, gmin, itl4 and
+  trtol did not help. The power-up rig now runs at reltol=5e-4, at which every one of those runs
+  goes through, for about the same CPU time as 1e-3 on a 10 us ramp and twice as much on the
+  1 ms ramp. Bench vlloss stopped at tt and fast_hot at 1e-3 and at 5e-4 while vlogic fell
+  through the lsup latches' threshold, so it keeps 1e-4. With the PMOS diode on q1's collector,
+  bench trimstep also stopped at fast_hot and 27 C, at 0.46 us of its ramp and at reltol=1e-4:
+  near zero supply that collector hangs between two devices that are both off. A shunt of 1 fS
+  from every node to ground (rshunt=1e15 in the configuration's options) brought that run
+  through.
 
 ## Stretch rows
 
