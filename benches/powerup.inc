@@ -17,9 +17,10 @@ rlog vlogic_src vlogic 10
 vgnd vss 0 0
 
 * A power-up is settling and one slow search, so its tolerance is looser than the static
-* benches'. Its figures agree with reltol=1e-4 (doc/calibration.md) at a third of the CPU time.
-* At 1e-3 the bias cell's HBT stalled the time step in some mismatch samples and corners.
-.options reltol=5e-4
+* benches'. Its figures agree with reltol=1e-4 (doc/calibration.md) at less of the CPU time.
+* At 1e-3 the bias cell's HBT stalled the time step in some mismatch samples and corners, at
+* 5e-4 in one sample; with the KLU solver that sample runs through (doc/failures.md).
+.options reltol=5e-4 klu
 
 * reset and clock through 1 kOhm; reset enters by a buffer on the logic rail
 vrst rst_src 0 pwl(0 0 1u 0 1.02u {vlogic})

@@ -64,9 +64,10 @@ cload vref 0 10p
 .control
 save v(inn) v(inp) v(vdd) v(pb) v(pz) v(np) v(nz)
 let tstop = lead + 8 * window
-* Every figure is a settled value, and 1 us steps give the same six digits as 100 ns at a third
-* of the CPU time.
-tran 1u $&tstop
+* Every figure is a settled value. Steps are held to 100 ns: with up to 1 us between the code's
+* edges, Newton stalled at the bias HBT a few ns into an edge (time step too small) in 5 of 20
+* edge timings at tt and 27 C, and in one corner of a planted fault's copy (doc/failures.md).
+tran 1u $&tstop 0 100n
 let error = v(inn) - v(inp)
 
 * error at the end of each window, and its drift over the last fifth

@@ -64,6 +64,16 @@ make sim    # one power-up at typical with calibration: V_REF, start-up time, su
 make test   # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
+`make sim` takes about two minutes of one core and ends with a summary such as this one (tt,
+3.3 V, 27 C, 10 us ramp, extracted core and pair, with logic):
+
+```
+V_REF           1.1994 V
+start-up time   146.4 us
+supply current  9.49 uA
+code found      32 of 63, mid code 32
+```
+
 `make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first, and checks that
 ngspice, Verilator, OpenVAF, Icarus, Yosys, OpenROAD with the flow at `$FLOW_HOME`, KLayout and
 signoff are there). It builds the controller and the model, draws the core and the OTA pair

@@ -5,8 +5,9 @@ controller. It runs from a 3.0 to 3.6 V supply over -40 to 125 C on about 9.4 uA
 27 C. A Kuijk core of npn13G2 transistors sets V_REF, and the base current of an npn13G2 fed a
 PTAT current takes out about half of the core's curvature (exponential curvature compensation).
 A two-stage Miller OTA closes the loop. At every power-up a SystemVerilog controller nulls the
-OTA's offset by a successive-approximation search over a 5-bit trim code, with the OTA as the
-comparator, then closes the loop and holds the code.
+OTA's offset by a successive-approximation search over a six-bit trim code (five 1 mV bits and
+a 0.5 mV half bit), with the OTA as the comparator, then closes the loop and holds the code. The
+offset left after calibration is within about a quarter of a millivolt.
 
 V_REF is not buffered. The benches load it with 10 pF and no DC current; an ADC or bias
 generator that draws current from it needs a buffer of its own.
@@ -21,16 +22,17 @@ The analog part (cell `empref`, `cells/empref.spice`):
 | vss | ground | | 0 V | analog and logic ground |
 | vlogic | supply | | 1.08 to 1.32 V | the controller's rail; while it is missing, every control line is forced low |
 | vref | output | vdd | 1.2 V | reference output, 10 pF load |
-| trim4 to trim0 | input | vlogic | | trim code, trim4 active low: code = {~trim4, trim3..trim0}, all low is code 16 |
-| cal | input | vlogic | | OTA inputs shorted at the core's common mode, output cut from V_REF, half step on |
+| trim4 to trim0 | input | vlogic | | the five 1 mV bits, trim4 active low |
+| trimh | input | vlogic | | the 0.5 mV half bit: code = {~trim4, trim3..trim0, trimh} in half steps, all low is code 32 |
+| cal | input | vlogic | | OTA inputs shorted at the core's common mode, output cut from V_REF, quarter step on |
 | hold | input | vlogic | | ihold into V_REF while the OTA is cut |
 | eq | input | vlogic | | equalises the OTA's first stage at the start of a trial |
 | cmp | output | vlogic | | the OTA's decision during cal |
 | ok | output | vlogic | | the bias runs, vdd is high enough and V_REF is up |
 
 The controller (`rtl/empref_ctrl.sv`, on vlogic) adds clk (1 MHz), rst_n (asynchronous, active
-low) and ready (search done, code held). Its trim, cal, hold and eq outputs and its ok and cmp
-inputs connect to the pins of the same name. `doc/controller.md` has its sequence.
+low) and ready (search done, code held). Its trim, trimh, cal, hold and eq outputs and its ok
+and cmp inputs connect to the pins of the same name. `doc/controller.md` has its sequence.
 
 ## Operating conditions
 
@@ -52,9 +54,9 @@ vlogic 1.2 V), slow_cold (ss, wcs, 3.0 V, -40 C, 1.08 V) and fast_hot (ff, bcs, 
 The start-up cell kicks the bias and V_REF as the supply rises. ok rises once the bias runs,
 vdd is high enough and the V_REF kick has ended, and the controller then runs its sequence from
 the 1 MHz clock: 40 cycles for the loop to settle at mid code, 4 with hold raised, 24 more with
-cal, five trials of 6 cycles each (eq for the first), 8 to close the loop and 32 for the OTA to
-take the core's current again. ready rises 142 cycles after ok. With a 10 us supply ramp at tt,
-hold is high from 55.5 to 121.5 us, cal from 59.5 to 113.5 us, and ready rises at 153.5 us
+cal, six trials of 6 cycles each (eq for the first), 8 to close the loop and 32 for the OTA to
+take the core's current again. ready rises 146 cycles after ok. With a 10 us supply ramp at tt,
+hold is high from 51.5 to 123.5 us, cal from 55.5 to 115.5 us, and ready rises at 155.5 us
 (bench startup, tt, extracted core and OTA pair, with logic).
 
 ![power-up](plots/powerup.png)
