@@ -18,9 +18,10 @@ vgnd vss 0 0
 
 * A power-up is settling and one slow search, so its tolerance is looser than the static
 * benches'. Its figures agree with reltol=1e-4 (doc/calibration.md) at less of the CPU time.
-* At 1e-3 the bias cell's HBT stalled the time step in some mismatch samples and corners, at
-* 5e-4 in one sample; with the KLU solver that sample runs through (doc/failures.md).
-.options reltol=5e-4 klu
+* The kit's HBT model stalls the time step in a few per cent of runs at any tolerance; a stall
+* is reproducible, and each deck that includes this rig keeps a setting at which all of its
+* runs went through (doc/failures.md): startup and calnom this one.
+.options reltol=5e-4
 
 * reset and clock through 1 kOhm; reset enters by a buffer on the logic rail
 vrst rst_src 0 pwl(0 0 1u 0 1.02u {vlogic})

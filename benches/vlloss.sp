@@ -2,8 +2,8 @@
 .param ramp_us=10 run_us=300 vlogic_off_us=95
 .include $ROOT/benches/powerup.inc
 
-* The lsup latches flip while vlogic falls through their threshold, and at the power-up rig's
-* reltol=1e-3 the time step collapsed there at tt and fast_hot, so this deck keeps 1e-4.
+* The lsup latches flip while vlogic falls through their threshold, and at reltol=1e-3 and 5e-4
+* the time step collapsed there at tt and fast_hot, so this deck keeps 1e-4.
 .options reltol=1e-4
 .save v(vref) v(hold) v(cal) v(vlogic)
 .save v(xdut.calh) v(xdut.holdh) v(xdut.eqh) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.th)

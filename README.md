@@ -189,9 +189,14 @@ samples; the cause and the records are in `doc/failures.md`, and the case is lis
 
 - The clock reaches the controller straight from its bench source through 1 kOhm. The
   controller's outputs and the cmp, ok and rst_n inputs pass through the kit's sg13g2_buf_1 at
-  transistor level; a buffer on the clock as well tripled the run time.
-- The bias cell's npn13G2 collector sits near VBE, lifted to mn6's gate by a PMOS follower. On a
-  1 ms supply ramp, though, it follows vdd until the cell has headroom, up to 1.58 V at slow_cold
-  with vdd at 1.60 V; that case is listed in `signoff/pending`.
+  transistor level; a buffer on the clock as well tripled the run time. The clock stops 200
+  cycles after the supply ramp, at least 30 us after ready, and the decks that read ready fail
+  if it has not risen by then.
+- The power-up decks run at a looser tolerance than the static ones (reltol=1e-4): benches
+  startup and calnom at 5e-4, bench offset at 3e-4 with the KLU solver, bench vlloss at 1e-4. The kit's
+  npn13G2 model stops ngspice with "timestep too small" in a few per cent of runs at any of
+  these settings, at random points of a ramp or a code edge; a stop is reproducible, and each
+  deck runs at a setting at which every one of its runs went through (`doc/failures.md`). Bench
+  trimstep holds its steps to 100 ns for the same reason.
 - numpy, scipy and pytest come from PyPI in `.ci/run`. matplotlib, also from PyPI, is used only
   by `make datasheet-plots`, outside CI.

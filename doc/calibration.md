@@ -4,6 +4,18 @@ Runs of the offset bench (`benches/offset.sp`: one power-up with the controller 
 whole circuit at transistor level from its schematics, 20 fixed-seed mismatch samples) outside
 the conditions that CI judges.
 
+## Power-up rig, before and after the CPU savings
+
+The power-up benches ran 400 us after a 10 us ramp at reltol=1e-4 with 5 ns clock edges and a
+clock that never stopped ("before", `/work`-free copy of the rig at the commit before the
+change). They now run 270 us after the ramp, with 20 ns clock edges and the clock stopped 200
+cycles after the ramp, at the tolerances in the README's notes ("after"). Both were run on the
+same circuit, side by side on three cores each with `signoff sim signoff/empref.toml BENCH -j 3`
+(tt, or the bench's corners; extracted core and pair, with logic); CPU is user plus sys of the
+whole command.
+
+BA_TABLE
+
 ## Power-up over 3 ms at tt
 
 `make startup-long` runs bench startup at tt for 3 ms after the 10 us ramp (run_us=3000), with

@@ -143,17 +143,40 @@ block testbenches at the typical corner unless the entry says otherwise.
 - **The power-up benches at reltol=1e-3 stopped with "timestep too small".** In two full runs
   four of 20 samples of bench offset stopped between 8.3 and 8.5 us of the 10 us ramp, and the
   1 ms ramp at fast_hot at 715 us, each with the trouble in the bias cell's q1 (once in a core
-  HBT). At that moment q1 is just turning on, with its collector a few mV above its base, so its
-  VBE loop closes from zero gain. The kit's self-heating is not the cause: with it off in a
-  scratch copy of the model, a sample stopped at the same time. A tighter abstol, gmin, itl4 and
-  trtol did not help. The power-up rig now runs at reltol=5e-4, at which every one of those runs
-  goes through, for about the same CPU time as 1e-3 on a 10 us ramp and twice as much on the
-  1 ms ramp. Bench vlloss stopped at tt and fast_hot at 1e-3 and at 5e-4 while vlogic fell
-  through the lsup latches' threshold, so it keeps 1e-4. With the PMOS diode on q1's collector,
-  bench trimstep also stopped at fast_hot and 27 C, at 0.46 us of its ramp and at reltol=1e-4:
-  near zero supply that collector hangs between two devices that are both off. A shunt of 1 fS
-  from every node to ground (rshunt=1e15 in the configuration's options) brought that run
-  through.
+  HBT). The kit's self-heating is not the cause: with it off, a sample stopped at the same time.
+  A tighter abstol, gmin, itl4 and trtol did not help. At reltol=5e-4 one sample (2) stopped,
+  and CI's run at 5e-4 failed on it. With the KLU solver in place of Sparse that sample ran
+  through, but CI's next run, at 5e-4 with KLU, stopped in sample 3 at 8.54 us and at slow_cold,
+  125 C and 3.6 V at 6.80 us (in the curvature term's Qd), and at 1e-3 with KLU sample 3 and the
+  1 ms ramp at fast_hot stopped. Bench vlloss stopped at tt and fast_hot at 1e-3 and at 5e-4
+  while vlogic fell through the lsup latches' threshold (at 95.7 us in every corner).
+  A stop is reproducible: the same deck stops at the same time point on every run, here and in
+  CI, while any change to a deck or a cell draws its time steps anew. So each power-up deck runs
+  at a setting at which every one of its runs went through here: benches startup and calnom at
+  5e-4 with Sparse, bench vlloss at 1e-4, bench offset at 3e-4 with the KLU solver.
+  Two stops were read node by node. In sample 3 q1 sat in saturation from 7 us, its base up to
+  50 mV above its collector, and it stopped at 8.54 us as it came out (VBE 0.36 V). With mn6
+  narrower (1u/4u) and mpf wider (16u/1u) the collector stayed 0.1 to 0.3 V above the base
+  through the ramp, but sample 12 then stopped at 7.04 us with q1 still off (VBE 53 mV, VCE
+  0.14 V). A stop therefore needs no saturation, and those sizes were not kept.
+  With the PMOS diode on q1's collector, bench trimstep also stopped at fast_hot and 27 C, at
+  0.46 us of its ramp and at reltol=1e-4: near zero supply that collector hangs between two
+  devices that are both off. A shunt of 1 fS from every node to ground (rshunt=1e15 in the
+  configuration's options) brought that run through.
+- **Bench trimstep stopped a few ns into a code edge.** CI's copy with the planted fault
+  trim_unit_diode_10 stopped at fast_hot and -40 C at 300.003 us, 3 ns into the edge from code
+  17 to 18, again in q1 or at node vdd. Runs of bench trimstep at tt and 27 C with the code's
+  edge time swept from 10 to 29 ns stopped in 5 of 20. In scratch copies of q1's model the count
+  stayed at 4 to 7 of 20 with the self-heating, the quasi-saturation, the substrate network, the
+  avalanche, the series resistances or all junction charges taken out; with a plain Gummel-Poon
+  transistor in q1's place it was 1 of 20 (at node vdd), and with 1 nF on vdd 1 of 20. So it is
+  a Newton failure of the HBT model after a long step, not a fault of the circuit, and no option
+  alone cures it (trtol 3: 2 of 20; chgtol 1e-15: 3; method=trap: 20). The number of stops falls
+  with the longest step: 1 us gives 5 of 20, 500 ns 3, 200 ns 0 at 27 C but one corner of the
+  fault's copy at -40 C, 100 ns 0 of 20 at 27 C and 2 of 20 at -40 C. At 100 ns every corner of
+  the bench and of both planted faults' copies (27 runs) goes through, for three times the CPU
+  time of 1 us steps; the bench runs at 100 ns. With mn6 and mpf at the sizes above and 1 nF
+  on vdd, 0 of 20 stopped at 27 C and at -40 C (100 ns steps); those sizes were not kept.
 
 ## Stretch rows
 
