@@ -106,69 +106,76 @@ Longer records are make targets outside CI:
 
 ## Results
 
-From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone, 25 min on 8 cores),
-which ends SIGNOFF PASS, as do core and ota_pair. `doc/datasheet.md` gives every row at each corner.
-Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and HBTs), fast_hot (ff,
-3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and the OTA pair as
-extracted from their layout with every other block from its schematic; "with logic" adds the
-controller in d_cosim. signoff prints "met on the schematic" for these rows, since most blocks are
-not drawn.
+From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit 3cdb276, with
+an empty HOME), which ends SIGNOFF PASS, as do core and ota_pair. `doc/datasheet.md` gives every
+row at each corner. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and
+HBTs), fast_hot (ff, 3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and
+the OTA pair as extracted from their layout with every other block from its schematic; "with
+logic" adds the controller in d_cosim. signoff prints "met on the schematic" for these rows,
+since most blocks are not drawn.
+
+CI_TIMES
 
 | row | limit | value (worst) | status | run | netlist |
 |---|---|---|---|---|---|
-| tc_typ | <= 25 ppm/C | 5.01 ppm/C | met | tc, tt | extracted |
-| tc_corners | <= 40 ppm/C | 16.45 ppm/C | met | tc, slow_cold | extracted |
-| tc_typ_stretch | <= 10 ppm/C | 5.01 ppm/C | met (stretch) | tc, tt | extracted |
-| offset_cal | <= 1 mV | 0.531 mV | met | offset, tt, 20 samples | extracted, with logic |
-| offset_precal | reported | 1.48 mV sigma | reported | offset, tt, 20 samples | extracted, with logic |
-| vref_sigma | <= 4 mV | 15.9 mV | missed (stretch), listed | offset, tt, 20 samples | extracted, with logic |
-| iq | <= 20 uA | 9.42 uA | met | startup, tt | extracted, with logic |
-| iq_corners | <= 20 uA | 12.79 uA | met | startup, fast_hot | extracted, with logic |
-| startup | <= 200 us | 158.5 us | met | startup, slow_cold | extracted, with logic |
-| startup_slow_ramp | <= 200 us | 37.5 us | met | startup, slow_cold, ramp_us=1000 | extracted, with logic |
+| tc_typ | <= 25 ppm/C | 5.27 ppm/C | met | tc, tt | extracted |
+| tc_corners | <= 40 ppm/C | 16.07 ppm/C | met | tc, slow_cold | extracted |
+| tc_typ_stretch | <= 10 ppm/C | 5.27 ppm/C | met (stretch) | tc, tt | extracted |
+| offset_cal | <= 1 mV | 0.262 mV | met | offset, tt, 20 samples | extracted, with logic |
+| offset_precal | reported | 1.67 mV sigma | reported | offset, tt, 20 samples | extracted, with logic |
+| vref_sigma | <= 4 mV | 12.5 mV | missed (stretch, out of reach), listed | offset, tt, 20 samples | extracted, with logic |
+| iq | <= 20 uA | 9.49 uA | met | startup, tt | extracted, with logic |
+| iq_corners | <= 20 uA | 12.86 uA | met | startup, fast_hot | extracted, with logic |
+| startup | <= 200 us | 147.5 us | met | startup, slow_cold | extracted, with logic |
+| startup_slow_ramp | <= 200 us | 43.5 us | met | startup, slow_cold, ramp_us=1000 | extracted, with logic |
 | vref_typ | 1.188 to 1.212 V | 1.1994 V | met | startup, tt | extracted, with logic |
-| vref_corners | 1.176 to 1.224 V | 1.1942 to 1.2024 V | met | startup, every corner | extracted, with logic |
-| hbt_vce | <= 1.2 V | 0.580 V | met | startup, slow_cold process at 3.6 V, 125 C | extracted, with logic |
-| psrr | >= 45 dB | 73.4 dB | met | psrr, tt | extracted |
+| vref_corners | 1.176 to 1.224 V | 1.1941 to 1.2024 V | met | startup, every corner | extracted, with logic |
+| hbt_vce | <= 1.2 V | 0.562 V | met | startup, slow_cold process at 3.6 V, 125 C | extracted, with logic |
+| psrr | >= 45 dB | 73.6 dB | met | psrr, tt | extracted |
 | pm | >= 55 deg | 86.4 deg | met | loop, fast_hot | extracted |
-| model_vref | <= 1 mV | 0.218 mV | met | model, tt | model against extracted |
-| logic_bench | 0 cases | 0 of 100 | met | logic, tt (fit at tt, no analog corner in the cases) | RTL in d_cosim around the model |
+| model_vref | <= 1 mV | 0.213 mV | met | model, tt | model against extracted |
+| logic_bench | 0 cases | 0 of 197 | met | logic, tt (fit at tt, no analog corner in the cases) | RTL in d_cosim around the model |
 | logic_reset | 0 outputs | 0 | met | logic, Icarus | RTL |
 | flow_violations | 0 | 0 | met | flow, stock OpenROAD flow | routed netlist |
-| slack_slow | >= 0 ns | 0.389 ns | met | flow, slow Liberty (1.08 V, 125 C), 5% derate | routed netlist |
-| slack_fast | >= 0 ns | 0.133 ns | met | flow, fast Liberty (1.32 V, -40 C), 5% derate | routed netlist |
+| slack_slow | >= 0 ns | 0.384 ns | met | flow, slow Liberty (1.08 V, 125 C), 5% derate | routed netlist |
+| slack_fast | >= 0 ns | 0.135 ns | met | flow, fast Liberty (1.32 V, -40 C), 5% derate | routed netlist |
 
 The project's own rows, from the design reviews:
 
 | row | limit | value (worst) | status | run | netlist |
 |---|---|---|---|---|---|
 | cal_nominal | <= 0.5 mV | 0.050 mV | met | calnom, tt | extracted, with logic |
-| cal_close | >= 1.1 V | 1.1275 V | met | offset, tt, 20 samples | extracted, with logic |
+| offset_residual | <= 0.35 mV | 0.262 mV | met | offset, tt, 20 samples | extracted, with logic |
+| cal_close | >= 1.1 V | 1.1090 V | met | offset, tt, 20 samples | extracted, with logic |
 | cmp_decide | 1 | 1 | met | cmpdecide, every corner | extracted pair |
-| trim_step | 0.9 to 1.1 mV | 0.967 to 1.080 mV | met | trimstep, every corner at -40, 27 and 125 C | extracted pair |
-| trim_bits | <= 0.25 LSB | 0.076 LSB | met | trimstep, slow_cold at -40 C | extracted pair |
+| trim_step | 0.9 to 1.1 mV | 0.992 to 1.016 mV | met | trimstep, every corner at -40, 27 and 125 C | extracted pair |
+| trim_bits | <= 0.25 LSB | 0.080 LSB | met | trimstep, slow_cold at -40 C | extracted pair |
+| trim_step_flat | <= 1 % | 0.564 % | met | trimstep, fast_hot at 125 C | extracted pair |
 | trimstep_rails | <= 1 mV | 0 mV | met | trimstep, every corner | extracted pair |
 | cmpdecide_rails | <= 1 mV | 0.556 mV | met | cmpdecide, slow_cold | extracted pair |
 | trimstep_bias_runs | >= 0.5 V | 0.726 V | met | trimstep, fast_hot at 125 C | extracted pair |
-| cmpdecide_bias_runs | >= 0.5 V | 0.724 V | met | cmpdecide, fast_hot | extracted pair |
+| cmpdecide_bias_runs | >= 0.5 V | 0.725 V | met | cmpdecide, fast_hot | extracted pair |
 | ok_cycle | 0 cases | 0 | met | ctrl, no analog corner | RTL in d_cosim |
-| vref_settled | <= 0.6 mV | under 1 uV | met | startup, every corner | extracted, with logic |
-| vref_settled_samples | <= 0.6 mV | under 1 uV | met | offset, tt, 20 samples | extracted, with logic |
+| vref_settled | <= 0.6 mV | 1 uV | met | startup, every corner | extracted, with logic |
+| vref_settled_samples | <= 0.6 mV | 1 uV | met | offset, tt, 20 samples | extracted, with logic |
 | hbt_vce_corners | <= 1.2 V | 0.851 V | met | startup, slow_cold | extracted, with logic |
-| bias_pm | >= 55 deg | 63.0 deg | met | biasloop, fast_hot | extracted |
-| vlogic_loss | <= 6 mV | 0.563 mV | met | vlloss, tt | extracted, with logic |
+| hbt_vce_slow_ramp | <= 1.2 V | 0.810 V | met | startup, slow_cold, ramp_us=1000 | extracted, with logic |
+| idd_peak | <= 50 uA | 48.4 uA | met | startup, slow_cold | extracted, with logic |
+| idd_peak_slow_ramp | <= 50 uA | 21.9 uA | met | startup, fast_hot, ramp_us=1000 | extracted, with logic |
+| bias_pm | >= 55 deg | 63.2 deg | met | biasloop, fast_hot | extracted |
+| vlogic_loss | <= 6 mV | 0.274 mV | met | vlloss, fast_hot | extracted, with logic |
 | vlogic_loss_lines | 0 lines | 0 | met | vlloss, every corner | extracted, with logic |
 | lu_b | 0 violations | 0 (worst 2.1 um from a tie) | met | rules, drawn core and pair | GDS |
 | wide_metal_spacing | 0 violations | 0 | met | rules, drawn core and pair | GDS |
-| model_offset | <= 0.25 mV | 0.055 mV | met | model, tt, codes 8 and 24 | model against extracted pair |
+| model_offset | <= 0.25 mV | 0.051 mV | met | model, tt, codes 16 and 49 | model against extracted pair |
 
 Four planted faults are caught in CI's signoff run: a trim DAC LSB drawn as two units
-(`tests/faults/trim_lsb_double.patch`, by trim_bits), the trim DAC's unit reference diode drawn
-with 10 fingers instead of 12 (`tests/faults/trim_unit_diode_10.patch`, by trim_step; every step
-grows by 1.2, and bench model run at tt on a patched copy fits a step of 1.214 against 1.008 mV), the
-controller's trial bit cleared on the wrong comparator sense (`tests/faults/ctrl_cmp_sense.patch`,
-by logic_bench: 100 of 100 cases fail), and, in the core's configuration, one Q8 unit without its
-emitter tab (below). The drawn blocks pass alone:
+(`tests/faults/trim_lsb_double.patch`, by trim_bits: 0.91 to 0.93 LSB), the trim DAC's unit
+reference diode drawn with 10 fingers instead of 12 (`tests/faults/trim_unit_diode_10.patch`, by
+trim_step: every step grows by about 1.2, to 1.19 to 1.22 mV), the controller's trial bit cleared
+on the wrong comparator sense (`tests/faults/ctrl_cmp_sense.patch`, by logic_bench: 197 of 197
+cases fail), and, in the core's configuration, one Q8 unit without its emitter tab (below). The
+drawn blocks pass alone:
 
 | configuration | DRC | LVS | row | area |
 |---|---|---|---|---|
@@ -176,14 +183,16 @@ emitter tab (below). The drawn blocks pass alone:
 | signoff/ota_pair.toml | clean | 4 devices match | pair_gm_flat 5.4% (10%) | 21.3 x 11.2 um, 238 um2 |
 
 The core's planted layout fault (`tests/faults/q8_emitter_open.patch`) is caught by LVS. The
-controller, placed and routed by the stock flow, has 190 cells before fill on a 108.1 x 108.1 um
-die (2,961 um2 of cells).
+controller, placed and routed by the stock flow, has 222 cells before fill on a 113.3 x 113.3 um
+die (3,322 um2 of cells).
 
-In the 20 mismatch samples the search ends on codes 12 to 18, and the offset at the OTA's inputs
-goes from a spread of 1.48 mV sigma before calibration to at most 0.531 mV after it (bench offset,
-tt). The TC of calibrated mismatch samples (`doc/calibrated_tc.md`) misses 25 ppm/C in four of six
-samples; the cause and the records are in `doc/failures.md`, and the case is listed in
-`signoff/pending`. Every row is met at the specification's crossings (`doc/crossings.md`).
+In the 20 mismatch samples the search ends on codes 25 to 37 of 0 to 63 (mid code 32), and the
+offset at the OTA's inputs goes from a spread of 1.67 mV sigma before calibration to at most
+0.262 mV after it (bench offset, tt). The TC of calibrated mismatch samples
+(`doc/calibrated_tc.md`) misses 25 ppm/C in two of the four samples that gave a value (24.4 to
+44.9 ppm/C); the cause and the records are in `doc/failures.md`, and the case is listed in
+`signoff/pending`. The crossings record (`doc/crossings.md`) was made
+before the sixth trial and the repairs of the power-up, and has not been rerun since.
 
 ## Notes
 

@@ -77,3 +77,26 @@ Sample 6 is the exception. Its V_REF lies on nominal at 27 C, but the error stil
 4.4 mV from -40 to 125 C, and that part of it is not PTAT. Three trim steps corrected about 3 mV
 of offset there. These runs do not separate whether the trim and the offset that it cancels
 drift apart over temperature, or whether the resistors add the slope.
+
+## After the six-trial search and the flat trim step
+
+`make calibrated-tc` was run again on commit 3cdb276 (six-bit code with the 0.5 mV half bit, the
+trim DAC's unit reference of I_Z less a share of I_P; bench caltc, corner tt, schematic,
+signoff's fixed seeds 1 to 6). The netlist's device list has changed since the record above, so
+signoff's samples of the same seeds draw other mismatch, and the two tables compare spreads, not
+parts. The nominal part calibrates to code 32 of 0 to 63 and reads 5.27 ppm/C.
+
+| sample | code | V_REF before calibration (V) | V_REF after calibration (V) | TC (ppm/C) | error at -40 / 27 / 125 C (mV) |
+|---|---|---|---|---|---|
+| 1 | | | | no value: ngspice stopped with "timestep too small" at 8.72 us in the bias cell's q1 | |
+| 2 | 33 | 1.18215 | 1.19048 | 24.4 | -7.0 / -8.9 / -11.4 |
+| 3 | 28 | 1.22216 | 1.19473 | 28.4 | -2.0 / -4.7 / -7.3 |
+| 4 | 29 | 1.22705 | 1.20203 | no value: the operating point before calibration was 2.16 mV off the transient, over the bench's 2 mV, so no sweep was run | |
+| 5 | 32 | 1.18119 | 1.18119 | 44.9 | -14.8 / -18.2 / -23.1 |
+| 6 | 34 | 1.19008 | 1.20640 | 16.7 | +5.5 / +7.0 / +9.2 |
+
+Two of the four samples with a value exceed 25 ppm/C, and row calibrated_tc of
+`tools/caltc.toml` fails (two runs gave no value). The error is again nearly PTAT and grows
+with the part's distance from nominal V_REF at 27 C, as above: the offset null leaves the core's
+own mismatch, which the TC trim is to take out. The old record's samples 1 to 6 gave 51.6, 67.3,
+24.6, 55.0, 60.4 and 20.7 ppm/C.

@@ -6,6 +6,10 @@ allow other combinations as well, and a block can fail at one of them while both
 Each block's shortest bench was therefore run once at the seven crossings below. These runs are
 too long for CI.
 
+These records were made before the six-trial search, the trim DAC's new unit reference, the
+curvature preset fed from pb and the bias cell's PMOS diode, and `make crossings` has not been
+run since.
+
 ## Crossings
 
 | crossing | MOS | res, cap, HBT | vdd (V) | temp (C) | vlogic (V) | run as |

@@ -80,53 +80,58 @@ over them is given.
 
 | row | limit | tt | slow_cold | fast_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| tc_typ | <= 25 ppm/C | 5.01 |  |  | tc | extracted |
-| tc_corners | <= 40 ppm/C | 5.01 | 16.45 | 13.85 | tc | extracted |
-| tc_typ_stretch (stretch) | <= 10 ppm/C | 5.01 |  |  | tc | extracted |
-| offset_cal | <= 1.0 mV | 0.02677 to 0.5312 |  |  | offset | extracted, with logic |
-| offset_precal (stretch) | reported | 1.484 |  |  | offset | extracted, with logic |
-| vref_sigma (stretch) | <= 0.004 V | 0.01593 |  |  | offset | extracted, with logic |
-| iq | <= 20 uA | 9.423 |  |  | startup | extracted, with logic |
-| iq_corners | <= 20 uA | 9.423 | 7.282 | 12.79 | startup | extracted, with logic |
-| startup | <= 200 us | 144.4 | 158.5 | 140.2 | startup | extracted, with logic |
-| startup_slow_ramp | <= 200 us | 0 | 37.51 | 0 | startup | extracted, with logic |
+| tc_typ | <= 25 ppm/C | 5.273 |  |  | tc | extracted |
+| tc_corners | <= 40 ppm/C | 5.273 | 16.07 | 14.22 | tc | extracted |
+| tc_typ_stretch (stretch) | <= 10 ppm/C | 5.273 |  |  | tc | extracted |
+| offset_cal | <= 1.0 mV | 0.0002809 to 0.2621 |  |  | offset | extracted, with logic |
+| offset_precal (stretch) | reported | 1.672 |  |  | offset | extracted, with logic |
+| vref_sigma (stretch) | <= 0.004 V | 0.0125 |  |  | offset | extracted, with logic |
+| iq | <= 20 uA | 9.49 |  |  | startup | extracted, with logic |
+| iq_corners | <= 20 uA | 9.49 | 7.344 | 12.86 | startup | extracted, with logic |
+| startup | <= 200 us | 146.4 | 147.5 | 146.2 | startup | extracted, with logic |
+| startup_slow_ramp | <= 200 us | 0 | 43.52 | 0 | startup | extracted, with logic |
 | vref_typ | 1.188 to 1.212 V | 1.199 |  |  | startup | extracted, with logic |
 | vref_corners | 1.176 to 1.224 V | 1.199 | 1.202 | 1.194 | startup | extracted, with logic |
-| hbt_vce | <= 1.2 V | 0.5617 | 0.5798 | 0.545 | startup | extracted, with logic |
-| psrr | >= 45 dB | 73.4 | 74.21 | 74.19 | psrr | extracted |
+| hbt_vce | <= 1.2 V | 0.5373 | 0.5616 | 0.5284 | startup | extracted, with logic |
+| psrr | >= 45 dB | 73.65 | 74.38 | 75.16 | psrr | extracted |
 | pm | >= 55 deg | 86.81 | 87.39 | 86.41 | loop | extracted |
-| model_vref | <= 1.0 mV | 0.2176 |  |  | model | model against extracted |
+| model_vref | <= 1.0 mV | 0.2132 |  |  | model | model against extracted |
 | logic_bench | <= 0 cases | 0 |  |  | logic | RTL around the model |
 | logic_reset | <= 0 outputs | 0 |  |  | logic | RTL around the model |
 | flow_violations | <= 0 violations | 0 |  |  | flow | routed netlist |
-| slack_slow | >= 0 ns | 0.3885 |  |  | flow | routed netlist |
-| slack_fast | >= 0 ns | 0.1328 |  |  | flow | routed netlist |
+| slack_slow | >= 0 ns | 0.3842 |  |  | flow | routed netlist |
+| slack_fast | >= 0 ns | 0.1345 |  |  | flow | routed netlist |
 | ok_cycle | <= 0 cases | 0 |  |  | ctrl | RTL |
-| cal_nominal | <= 0.5 mV | 0.05027 |  |  | calnom | extracted, with logic |
-| cal_close | >= 1.1 V | 1.127 to 1.171 |  |  | offset | extracted, with logic |
+| cal_nominal | <= 0.5 mV | 0.04989 |  |  | calnom | extracted, with logic |
+| offset_residual | <= 0.35 mV | 0.0002809 to 0.2621 |  |  | offset | extracted, with logic |
+| cal_close | >= 1.1 V | 1.109 to 1.156 |  |  | offset | extracted, with logic |
 | cmp_decide | >= 1 decisions | 1 | 1 | 1 | cmpdecide | extracted pair |
-| trim_step | 0.9 to 1.1 mV | 0.972 to 1.068 | 0.9672 to 1.065 | 0.9796 to 1.08 | trimstep | extracted pair |
-| trim_bits | <= 0.25 LSB | 0.02917 to 0.07454 | 0.02938 to 0.07607 | 0.02922 to 0.07367 | trimstep | extracted pair |
+| trim_step | 0.9 to 1.1 mV | 0.9975 to 0.9998 | 0.9916 to 0.9927 | 1.01 to 1.016 | trimstep | extracted pair |
+| trim_bits | <= 0.25 LSB | 0.02552 to 0.07882 | 0.02559 to 0.08 | 0.02588 to 0.07832 | trimstep | extracted pair |
+| trim_step_flat | <= 1 % | 0.0002693 to 0.2335 | 1.392e-05 to 0.1119 | 7.164e-05 to 0.5642 | trimstep | extracted pair |
 | lu_b | <= 0 violations | 0 |  |  | rules | GDS |
 | wide_metal_spacing | <= 0 violations | 0 |  |  | rules | GDS |
-| vref_settled | <= 0.6 mV | 0 | 0 | 0 | startup | extracted, with logic |
-| vref_settled_samples | <= 0.6 mV | 0 to 0 |  |  | offset | extracted, with logic |
-| hbt_vce_corners | <= 1.2 V | 0.72 | 0.851 | 0.545 | startup | extracted, with logic |
-| bias_pm | >= 55 deg | 71.46 | 75.92 | 63.02 | biasloop | extracted |
-| vlogic_loss | <= 6 mV | 0.563 | 0.43 | 0.204 | vlloss | extracted, with logic |
+| vref_settled | <= 0.6 mV | 0.001 | 0 | 0 | startup | extracted, with logic |
+| vref_settled_samples | <= 0.6 mV | 0 to 0.001 |  |  | offset | extracted, with logic |
+| hbt_vce_corners | <= 1.2 V | 0.7196 | 0.8509 | 0.5284 | startup | extracted, with logic |
+| hbt_vce_slow_ramp | <= 1.2 V | 0.6903 | 0.8097 | 0.5125 | startup | extracted, with logic |
+| idd_peak | <= 50 uA | 31.56 | 48.4 | 19.87 | startup | extracted, with logic |
+| idd_peak_slow_ramp | <= 50 uA | 19.99 | 19.69 | 21.86 | startup | extracted, with logic |
+| bias_pm | >= 55 deg | 71.63 | 76.05 | 63.23 | biasloop | extracted |
+| vlogic_loss | <= 6 mV | 0.226 | 0.034 | 0.274 | vlloss | extracted, with logic |
 | vlogic_loss_lines | <= 0 lines | 0 | 0 | 0 | vlloss | extracted, with logic |
 | trimstep_rails | <= 1 mV | 0 to 0 | 0 to 0 | 0 to 0 | trimstep | extracted pair |
-| trimstep_bias_runs | >= 0.5 V | 0.7612 to 0.8574 | 0.7991 to 0.9023 | 0.726 to 0.8143 | trimstep | extracted pair |
-| cmpdecide_bias_runs | >= 0.5 V | 0.8233 | 0.9006 | 0.7245 | cmpdecide | extracted pair |
-| cmpdecide_rails | <= 1 mV | 0.332 | 0.556 | 0.283 | cmpdecide | extracted pair |
-| model_offset | <= 0.25 mV | 0.0546 |  |  | model | model against extracted |
+| trimstep_bias_runs | >= 0.5 V | 0.7612 to 0.8575 | 0.7991 to 0.9023 | 0.726 to 0.8144 | trimstep | extracted pair |
+| cmpdecide_bias_runs | >= 0.5 V | 0.8236 | 0.901 | 0.7249 | cmpdecide | extracted pair |
+| cmpdecide_rails | <= 1 mV | 0.333 | 0.556 | 0.283 | cmpdecide | extracted pair |
+| model_offset | <= 0.25 mV | 0.05143 |  |  | model | model against extracted |
 
 startup_slow_ramp reads 0 where calibration has ended before the supply reaches 3.0 V.
 
 The plots below are made by `make datasheet-plots` (`tools/datasheet_plots.py`) from the same run,
 except the drawn core (`make layout-png`).
 
-Run: `signoff run signoff/empref.toml` (`make signoff`) of this commit. CI's run of the same commit on a clean clone printed the same figures.
+Run: `signoff run signoff/empref.toml` in CI's `.ci/run` on a clean clone of commit 3cdb276.
 
 ## Calibration
 
@@ -135,12 +140,16 @@ controller (extracted core and OTA pair, with logic):
 
 | figure | before calibration | after calibration |
 |---|---|---|
-| offset at the OTA's inputs, sigma | 1.48 mV | 0.29 mV |
-| offset at the OTA's inputs, worst | 4.16 mV | 0.53 mV (limit 1 mV) |
-| V_REF, mean | 1.2054 V | 1.1982 V |
-| V_REF, sigma | 20.9 mV | 15.9 mV (stretch limit 4 mV) |
-| V_REF, range | 1.1669 to 1.2445 V | 1.1784 to 1.2264 V |
-| codes reached | | 12 to 18 |
+| offset at the OTA's inputs, sigma | 1.67 mV | 0.14 mV |
+| offset at the OTA's inputs, worst | 3.67 mV | 0.26 mV (limit 1 mV, own row 0.35 mV) |
+| V_REF, mean | 1.1954 V | 1.1928 V |
+| V_REF, sigma | 30.5 mV | 12.5 mV (stretch limit 4 mV) |
+| V_REF, range | 1.1270 to 1.2635 V | 1.1567 to 1.2098 V |
+| codes reached (of 0 to 63, mid 32) | | 25 to 37 |
+
+Run: CI's `.ci/run` on a clean clone of commit 3cdb276 (bench offset, tt, 20 samples, sigma over
+the samples with n - 1). "Before calibration" is the offset at mid code and V_REF with it, read in
+closed loop just before hold rises.
 
 ![offset before and after calibration](plots/offset_calibration.png)
 
@@ -148,12 +157,13 @@ The residual offset is multiplied by the loop's gain, about 16 mV of V_REF for e
 HBTs' area mismatch moves the core itself. `doc/failures.md` ("Stretch rows") splits the V_REF
 sigma into the two.
 
-The calibration trims the OTA's offset only. The TC of six calibrated mismatch samples, with the
-code found at 27 C held over temperature, is 51.6, 67.3, 24.6, 55.0, 60.4 and 20.7 ppm/C (make
-calibrated-tc, bench caltc, tt, schematic), against 5.0 ppm/C for the nominal part. The error
-is PTAT, from the core's HBT mismatch, about 2.8 ppm/C for each mV of V_REF off nominal at
-27 C (`doc/calibrated_tc.md`). Four of the six miss the specification's 25 ppm/C, so the
-specification's TC holds for the nominal part at each corner, not for each part after
+The calibration trims the OTA's offset only. The TC of calibrated mismatch samples, with the
+code found at 27 C held over temperature, is 24.4, 28.4, 44.9 and 16.7 ppm/C in four of six
+samples (make calibrated-tc, bench caltc, tt, schematic, commit 3cdb276; one run stopped in the
+simulator and one failed its own operating-point check), against 5.3 ppm/C for the nominal part.
+The error is PTAT, from the core's HBT mismatch, about 2.8 ppm/C for each mV of V_REF off
+nominal at 27 C (`doc/calibrated_tc.md`). Two of the four miss the specification's 25 ppm/C, so
+the specification's TC holds for the nominal part at each corner, not for each part after
 calibration.
 
 ## Temperature, supply and frequency
@@ -177,7 +187,8 @@ and passives that the specification's ranges allow (`doc/crossings.md`, schemati
 met at every crossing. The narrowest margins there are the PSRR at fast_wcs (58.0 dB) and at
 slow_hot_3v6 (60.3 dB), the bias loop's phase margin at fast_hot_3v0 (63.2 degrees) and the
 start-up at slow_cold (158.5 us). The typical stretch row tc_typ_stretch reads 13.3 to
-16.5 ppm/C there, and binds only at typical.
+16.5 ppm/C there, and binds only at typical. That record was made before the six-trial search, the flat trim step
+and the power-up repairs, and has not been rerun since.
 
 ## HBT stress
 
@@ -186,12 +197,21 @@ state (bench startup, extracted core and OTA pair, with logic):
 
 | conditions | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| the corner's own supply and temperature, 10 us ramp | 0.720 V | 0.851 V | 0.545 V |
-| 3.6 V and 125 C, 10 us ramp (row hbt_vce) | 0.562 V | 0.580 V | 0.545 V |
-| the corner's own, 1 ms ramp | 1.352 V | 1.575 V | 1.022 V |
+| the corner's own supply and temperature, 10 us ramp (row hbt_vce_corners) | 0.720 V | 0.851 V | 0.528 V |
+| 3.6 V and 125 C, 10 us ramp (row hbt_vce) | 0.537 V | 0.562 V | 0.528 V |
+| the corner's own, 1 ms ramp (row hbt_vce_slow_ramp) | 0.690 V | 0.810 V | 0.513 V |
 
-On the 1 ms ramp the bias cell's q1 follows vdd until the cell has headroom, below 1.6 V of
-supply and at tens of nA. It is listed as an open item below.
+Run: CI's `.ci/run` on a clean clone of commit 3cdb276. On the 1 ms ramp a PMOS diode holds the
+bias cell's q1 collector a threshold under vdd until the cell has headroom; without it q1 saw
+1.575 V at slow_cold.
+
+## Power-up supply current
+
+The largest supply current averaged over 1 us through power-up and calibration (bench startup)
+is 31.6, 48.4 and 19.9 uA at tt, slow_cold and fast_hot on the 10 us ramp, and at most 21.9 uA
+on the 1 ms ramp, against 50 uA (rows idd_peak and idd_peak_slow_ramp). The curvature term's
+preset is fed from a copy of pb, so it draws a bias current, not the 0.19 mA of a preset from
+vdd. The margin at slow_cold is 1.6 uA.
 
 ## Area
 
@@ -199,7 +219,7 @@ supply and at tens of nA. It is listed as an open item below.
 |---|---|---|
 | core (npn13G2 core and its rppd resistors) | yes, DRC and LVS clean | 80.5 x 198.6 um, 15,983 um2 |
 | OTA input pair with dummies | yes, DRC and LVS clean | 21.3 x 11.2 um, 238 um2 |
-| controller | placed and routed by the stock flow | die 108.1 x 108.1 um, 2,961 um2 of cells |
+| controller | placed and routed by the stock flow | die 113.3 x 113.3 um, 3,322 um2 of cells |
 | curvature term, OTA, trim DAC, bias, start-up, switches, shifters | not drawn | |
 
 ![drawn core](../layout/core_layout.png)
@@ -209,30 +229,31 @@ supply and at tens of nA. It is listed as an open item below.
 `model/empref.va` is a Verilog-A model of the analog part with the same pins, compiled by
 OpenVAF for ngspice. Bench model fits its parameters at tt from a few transistor runs (V_REF at
 -40, 0, 27, 85 and 125 C, the supply's transfer at 100 Hz to 10 kHz, the OTA's offset at codes
-0, 16 and 31, the comparator's trip) and compares it with the extracted transistors elsewhere:
+0, 32, 33 and 63 of the six-bit code, the comparator's trip) and compares it with the extracted transistors elsewhere:
 
 | figure | value | limit |
 |---|---|---|
-| V_REF, model against transistors, -40 to 125 C in 1 C steps | 0.218 mV | 1 mV |
-| V_REF fit residual at its five temperatures | 0.093 mV | |
-| offset at codes 8 and 24, relative to mid code | 0.055 mV | 0.25 mV (own row) |
-| PSRR, 10 Hz to 100 kHz | 0.64 dB | |
+| V_REF, model against transistors, -40 to 125 C in 1 C steps | 0.213 mV | 1 mV |
+| V_REF fit residual at its five temperatures | 0.091 mV | |
+| offset at codes 16 and 49, relative to mid code | 0.051 mV | 0.25 mV (own row) |
+| PSRR, 10 Hz to 100 kHz | 0.61 dB | |
 | supply current, -40 to 125 C | 0.004 uA | |
 
+Run: bench model in CI's `.ci/run` on a clean clone of commit 3cdb276, tt.
 `doc/model.md` gives its equations, what it leaves out, and the records made with it.
 
 ## Controller
 
 | check | result | limit |
 |---|---|---|
-| bench logic: 100 cases around the model | 0 failed | 0 |
+| bench logic: 197 cases around the model, on both sides of every one of the 63 thresholds, and the reset search | 0 failed | 0 |
 | Icarus reset test: outputs unknown after reset and release | 0 | 0 |
 | stock OpenROAD flow: routing and antenna violations | 0 | 0 |
-| worst slack at the slow corner, 5% derate | 0.389 ns | at least 0 |
-| worst slack at the fast corner, 5% derate | 0.133 ns (hold) | at least 0 |
+| worst slack at the slow corner, 5% derate | 0.384 ns | at least 0 |
+| worst slack at the fast corner, 5% derate | 0.135 ns (hold) | at least 0 |
 
 The flow's figures come from `flow/run.sh` (slow 1.08 V 125 C and fast 1.32 V -40 C Liberty,
-1 MHz clock). The controller has 190 cells before fill, 30 of them flops.
+1 MHz clock). The controller has 222 cells before fill (3,322 um2).
 
 ## Known limits
 
@@ -242,7 +263,5 @@ These are open and listed in `signoff/pending`:
 |---|---|
 | vref_sigma (stretch) | 15.9 mV sigma after calibration against 4 mV. The residual of a search that rounds to half of the 1 mV step gives about 4.2 mV alone, and the core's HBT mismatch the rest. |
 | calibrated_tc | the TC of calibrated mismatch samples is 20.7 to 67.3 ppm/C, four of six above 25 ppm/C |
-| bias/slow_ramp_vce | on a 1 ms supply ramp the bias cell's q1 sees up to 1.58 V at slow_cold before the cell runs |
-| curv/preset_current | the curvature term's power-up preset draws up to 0.19 mA for about 5 us before run rises (tt, 10 us ramp) |
 
 Noise was not simulated. V_REF is unbuffered and has no trim of its own.

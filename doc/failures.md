@@ -158,7 +158,8 @@ block testbenches at the typical corner unless the entry says otherwise.
   50 mV above its collector, and it stopped at 8.54 us as it came out (VBE 0.36 V). With mn6
   narrower (1u/4u) and mpf wider (16u/1u) the collector stayed 0.1 to 0.3 V above the base
   through the ramp, but sample 12 then stopped at 7.04 us with q1 still off (VBE 53 mV, VCE
-  0.14 V). A stop therefore needs no saturation, and those sizes were not kept.
+  0.14 V). A stop therefore needs no saturation. Those sizes were not kept: they did not stop
+  the stalls, and the cell is signed off at its present sizes.
   With the PMOS diode on q1's collector, bench trimstep also stopped at fast_hot and 27 C, at
   0.46 us of its ramp and at reltol=1e-4: near zero supply that collector hangs between two
   devices that are both off. A shunt of 1 fS from every node to ground (rshunt=1e15 in the
@@ -176,7 +177,27 @@ block testbenches at the typical corner unless the entry says otherwise.
   fault's copy at -40 C, 100 ns 0 of 20 at 27 C and 2 of 20 at -40 C. At 100 ns every corner of
   the bench and of both planted faults' copies (27 runs) goes through, for three times the CPU
   time of 1 us steps; the bench runs at 100 ns. With mn6 and mpf at the sizes above and 1 nF
-  on vdd, 0 of 20 stopped at 27 C and at -40 C (100 ns steps); those sizes were not kept.
+  on vdd, 0 of 20 stopped at 27 C and at -40 C (100 ns steps); the bench kept its supply as it
+  was, at which all of its runs and both faults' copies go through.
+
+## CI time
+
+- **CI misses 150 core-minutes on 8 cores and 100 minutes pinned to two (attempts 1 to 3).**
+  Before, CI took 195 core-minutes on 8 cores and 172 pinned, in 89 minutes.
+  - Attempt 1: the power-up decks stop 270 us after the ramp instead of 400, have 20 ns clock
+    edges instead of 5 ns, and stop the clock 200 cycles after the ramp, at reltol=1e-3. Bench
+    calnom took 152 s of CPU instead of 323 s with the same figures, but at 1e-3 runs of
+    benches offset and startup stalled (above).
+  - Attempt 2: reltol=5e-4 with the KLU solver. CI took 29.5 minutes and 174 core-minutes on 8
+    cores, and two runs stalled.
+  - Attempt 3: each power-up deck at a setting at which all of its runs went through (Sparse at
+    5e-4 for startup and calnom, 3e-4 with KLU for offset, 1e-4 for vlloss). CI passed in
+    46.2 minutes and 264 core-minutes on 8 cores; pinned to two cores see the README. The three
+    1 ms ramp runs took 18 to 28 minutes each at 5e-4 with Sparse, against 10 to 12 with KLU.
+    In the same run the unchanged decks of benches cmpdecide and trimstep took 1.9 and 2.2
+    times as long as in attempt 2, so the machine's load moves these figures by up to twice.
+  What would bring it down: the cause of the HBT model's stalls, so that every deck can run at
+  5e-4 or looser with KLU; attempt 2, at 5e-4 with KLU, took two thirds of attempt 3's CPU.
 
 ## Stretch rows
 
