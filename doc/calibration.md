@@ -6,21 +6,35 @@ the conditions that CI judges.
 
 ## Power-up rig, before and after the CPU savings
 
-The power-up benches ran 400 us after a 10 us ramp at reltol=1e-4 with 5 ns clock edges and a
-clock that never stopped ("before", `/work`-free copy of the rig at the commit before the
-change). They now run 270 us after the ramp, with 20 ns clock edges and the clock stopped 200
-cycles after the ramp, at the tolerances in the README's notes ("after"). Both were run on the
-same circuit, side by side on three cores each with `signoff sim signoff/empref.toml BENCH -j 3`
-(tt, or the bench's corners; extracted core and pair, with logic); CPU is user plus sys of the
-whole command.
+"Before" is the power-up rig as it was: 400 us after a 10 us ramp, 5 ns clock edges, a clock
+that never stops, and reltol=1e-4 with Sparse in every deck. "After" is the rig of commit
+3cdb276: 270 us after the ramp (bench vlloss keeps 300 us), 20 ns clock edges, the clock stopped
+200 cycles after the ramp, and the tolerances in the README's notes. Both were run on the same
+circuit at tt with `signoff sim signoff/empref.toml BENCH -j 2` (extracted core and pair, with
+logic), side by side on two cores each of the same machine while CI ran pinned to two others.
+CPU is user plus sys of the whole command, so it includes signoff's netlisting.
 
-BA_TABLE
+| bench, runs | setting after | CPU before | CPU after | figures before | figures after |
+|---|---|---|---|---|---|
+| startup, tt at 3.3 V and 27 C, 10 us ramp (as `make sim`) | 5e-4, Sparse | 527 s | 243 s | V_REF 1.1994 V, start-up 146.41 us, 9.4903 uA, code 32, peak 31.563 uA, VCE 0.72035 V | V_REF 1.1994 V, start-up 146.43 us, 9.4903 uA, code 32, peak 31.564 uA, VCE 0.71962 V |
+| offset, samples 1 to 3 | 3e-4, KLU | 1631 s | 677 s | offset before 0.00455, -3.66954, 0.31123 mV; after 0.0288433, -0.224961, 0.177258 mV; codes 32, 25, 32; V_REF 1.182027, 1.209822, 1.184423 V; least V_REF once the loop closes 1.13075, 1.15591, 1.13316 V | offset before 0.00449, -3.66966, 0.31109 mV; after 0.0288436, -0.224961, 0.177258 mV; codes 32, 25, 32; V_REF 1.182027, 1.209822, 1.184422 V; least V_REF 1.13066, 1.15592, 1.13309 V |
+| vlloss, tt | 1e-4, Sparse | 304 s | 182 s | V_REF's shift 0.224 mV, no line high | V_REF's shift 0.226 mV, no line high |
+| calnom, tt | 5e-4, Sparse | 323 s | 152 s | residual 0.049893 mV, code 32, V_REF 1.1994 V, ready 155.51 us, least V_REF 1.1467 V | residual 0.049893 mV, code 32, V_REF 1.1994 V, ready 155.52 us, least V_REF 1.1465 V |
+
+calnom's pair was run earlier on the same circuit, two runs side by side. The figures agree to
+the digits given except the offset before calibration (up to 0.15 uV), ready and the start-up
+time (about 10 ns, from the slower clock edges), the largest VCE (0.7 mV), and the least V_REF
+once the loop closes, a transient minimum (up to 0.2 mV). The 1 ms ramps and the other corners
+were not run before and after; in CI they take the largest share of the CPU (`doc/failures.md`,
+"CI time").
 
 ## Power-up over 3 ms at tt
 
 `make startup-long` runs bench startup at tt for 3 ms after the 10 us ramp (run_us=3000), with
 the core and the OTA pair extracted. The review of the first circuit found V_REF still climbing
 for about 600 us after ready there.
+This record was made before the six-trial search (code 16 was then mid code) and before CI's
+runs were cut to 270 us, and has not been rerun since.
 
 | figure | 400 us run (CI) | 3 ms run |
 |---|---|---|

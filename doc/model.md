@@ -43,18 +43,14 @@ to the comparator.
 
 ## Fit at tt
 
-The records below were made before the sixth trial, with the five-bit trim, when the card's half
-was the half step switched on during cal and model_offset compared codes 8 and 24 of that code.
-They wait for the next `make model-records`.
-
 `make model-records` first runs `signoff sim signoff/empref.toml model --corner tt --out
 build/records/model`: bench model at tt, with the core and the OTA pair extracted and the other
-blocks from their schematics. That run printed:
+blocks from their schematics. On commit 3cdb276 that run printed:
 
 ```
-model tt: step_mv=1.0083, half_mv=0.50416, trip_mv=-0.028589, offset_mv=0.050273, gain=15.901, fit_residual_mv=0.093491, offset_fit_residual_mv=0.006193, offset_drift_uv=0, trip_width_mv=0.24165, vref_err_mv=0.21763, iq_err_ua=0.0040567, psrr_err_db=0.63721, psrr_1k_db=73.399, model_psrr_1k_db=73.399, offset_code8_mv=-8.0164, offset_code24_mv=8.117, offset_err_mv=0.054596
-row model_vref, met on the schematic: 0.21763 mV (at most 1) at tt
-row model_offset, met on the schematic: 0.054596 mV (at most 0.25) at tt
+model tt: step_mv=0.99786, half_mv=0.49585, quarter_mv=0.24792, trip_mv=-0.021867, offset_mv=0.049893, gain=15.898, fit_residual_mv=0.091077, offset_fit_residual_mv=0.0015645, offset_drift_uv=0.0001, trip_width_mv=0.24361, vref_err_mv=0.21315, iq_err_ua=0.0040054, psrr_err_db=0.61184, psrr_1k_db=73.649, model_psrr_1k_db=73.649, offset_code16_mv=-7.9333, offset_code49_mv=8.5287, offset_err_mv=0.051431
+row model_vref, met on the schematic: 0.21315 mV (at most 1) at tt
+row model_offset, met on the schematic: 0.051431 mV (at most 0.25) at tt
 ```
 
 signoff prints "on the schematic" for every row of this configuration, since most blocks are not
@@ -64,25 +60,26 @@ Its card (`build/records/model/spec/model/tt/model_params.spice`):
 
 | parameter | value | parameter | value |
 |---|---|---|---|
-| v0 | 1.22854325 V | offset | 0.0502735 mV |
-| slope | -7.45284e-6 V/K | step | 1.00831612 mV |
-| bow | 8.33335e-4 V/K | gain | 15.9011 |
-| curv | 0.0292483 V | half | 0.504158 mV |
-| b0 | -1.95965e-4 | trip | -0.0285886 mV |
-| b1 | -1.42546e-5 | iq0 | 9.42386 uA |
-| b2 | 1.75087e-5 | iq1 | 19.864 nA/K |
-| a1 | 0.0516487 | iq2 | -1.502e-12 A/K^2 |
-| a2 | 7.15534e-4 | tau | 159.155 us |
+| v0 | 1.22774076 V | offset | 0.0498931 mV |
+| slope | -7.68560e-6 V/K | step | 0.997862938 mV |
+| bow | 8.1350902e-4 V/K | gain | 15.8984 |
+| curv | 0.0284484695 V | half | 0.495846717 mV |
+| b0 | -1.89270e-4 | quarter | 0.247923358 mV |
+| b1 | -1.93602e-5 | trip | -0.0218669 mV |
+| b2 | 1.77077e-5 | iq0 | 9.49077 uA |
+| a1 | 0.0528282 | iq1 | 19.821 nA/K |
+| a2 | 7.5172e-4 | iq2 | -1.469e-12 A/K^2 |
+| tau | 159.155 us | | |
 
 The model against the transistors in the same run (bench model, tt; transistors with the core
 and pair extracted, against the model with this card):
 
 | figure | value | what it compares |
 |---|---|---|
-| vref_err_mv | 0.218 mV | V_REF from -40 to 125 C in 1 C steps, largest difference (row model_vref, at most 1 mV) |
-| fit_residual_mv | 0.093 mV | V_REF at the five fit temperatures, largest misfit |
-| offset_err_mv | 0.055 mV | offset at codes 8 and 24 against mid code, which the fit did not use (row model_offset, at most 0.25 mV) |
-| psrr_err_db | 0.64 dB | supply to V_REF from 10 Hz to 100 kHz, largest difference in magnitude; 73.4 dB at 1 kHz in both |
+| vref_err_mv | 0.213 mV | V_REF from -40 to 125 C in 1 C steps, largest difference (row model_vref, at most 1 mV) |
+| fit_residual_mv | 0.091 mV | V_REF at the five fit temperatures, largest misfit |
+| offset_err_mv | 0.051 mV | offset at codes 16 and 49 against mid code, which the fit did not use (row model_offset, at most 0.25 mV) |
+| psrr_err_db | 0.61 dB | supply to V_REF from 10 Hz to 100 kHz, largest difference in magnitude; 73.6 dB at 1 kHz in both |
 | iq_err_ua | 0.004 uA | supply current from -40 to 125 C, largest difference |
 
 ## Calibration over a dense mismatch sweep
@@ -91,36 +88,34 @@ and pair extracted, against the model with this card):
 build/records/model_sweep`. For each mismatch from -18.0 to +18.0 mV in 0.1 mV steps (361 cases)
 it runs one `benches/logic_case.sp`: the controller in d_cosim around the model with the card
 above and that mismatch, a 10 us supply ramp to 3.3 V, reset released at 1 us and a 1 MHz clock,
-for 400 us at 27 C. With the sixth trial it counts a residual within a quarter step as rounded,
-where the five-bit search below was judged against half a step. The final code and V_REF are
-read 0.5 us before the end of the run, with ready high and cal, hold and eq low. The residual is
-x(code) from the card. `build/records/model_sweep/mismatch_sweep.csv` holds every case. Every
-figure below is from these runs: the model with the tt card (fitted on the extracted core and
-pair) and the controller in d_cosim, 3.3 V, 27 C.
+for 400 us at 27 C. The final code and V_REF are read 0.5 us before the end of the run, with
+ready high and cal, hold and eq low. The residual is x(code) from the card.
+`build/records/model_sweep/mismatch_sweep.csv` holds every case. Every figure below is from these
+runs (commit 3cdb276): the model with the tt card (fitted on the extracted core and pair) and the
+controller in d_cosim, 3.3 V, 27 C.
 
 | figure | result |
 |---|---|
-| codes reached | 0 to 31, all 32 |
-| final code as the search on the fitted thresholds gives it | 361 of 361 cases |
-| mismatch that the trim covers (from the card) | -15.708 to +16.558 mV |
-| largest \|residual\| inside that range | 0.525 mV (0.521 step), at -15.7 mV, code 31 |
-| \|residual\| within 0.5 step (0.504 mV) | from -15.6 to +16.5 mV, except at 6 points |
-| residual at -18 and +18 mV | -2.825 and +1.917 mV (codes 31 and 0) |
-| V_REF after calibration inside the trim range | 1.19017 to 1.20608 V |
-| V_REF after calibration over the sweep | 1.15360 to 1.22901 V |
+| codes reached | 0 to 63, all 64 |
+| final code as the search on the fitted thresholds gives it | 359 of 361 cases |
+| mismatch that the trim covers (from the card) | -15.790 to +16.142 mV |
+| largest \|residual\| inside that range | 0.2735 mV (0.274 step), at -9.8 mV, code 51 |
+| \|residual\| within 0.25 step (0.2495 mV) | from -15.7 to +16.1 mV, except at 21 points, all between -0.2500 and -0.2735 mV |
+| residual at -18 and +18 mV | -2.486 and +2.084 mV (codes 63 and 0) |
+| V_REF after calibration inside the trim range | 1.19418 to 1.20213 V |
+| V_REF after calibration over the sweep | 1.15900 to 1.23166 V |
 
-The search ends on the highest code whose offset does not pass the threshold half + trip (0.4756
-mV), so the residual lies between threshold - step (-0.5327 mV) and the threshold. That window is
-not centred on zero: the comparator's own trip (-0.0286 mV) shifts it down. Where a point of the
-0.1 mV grid falls within the 0.029 mV below -0.5 step, the residual passes half a step inside the
-range: at -5.6, -4.6, -3.6, +6.5, +7.5 and +8.5 mV (codes 7 to 9 and 19 to 21, up to 0.5248 mV),
-and at -15.7 mV. The trim covers mismatch from threshold - offset - 16 step to threshold - offset
-+ 16 step, which is 0.425 mV off centre. Beyond it the code stays at 31 or 0 and the residual
-grows with the mismatch.
+During cal the quarter unit sits on the other side, so the search keeps a trial when the offset
+does not pass quarter + trip (0.2261 mV), and the residual lies between that threshold less
+half a step (-0.2698 mV) and the threshold. The window is not centred on zero: the comparator's
+own trip (-0.0219 mV) shifts it down, so residuals down to -0.27 mV are the search's rounding and
+not a miss. The two cases whose final code differs from the thresholds' (mismatch -10.8 and -9.3 mV,
+codes 54 and 51 against 53 and 50) lie 0.3 and 0.4 uV from a decision's threshold, where the
+model's comparator, a lag on a smooth step, ends one code higher. Beyond the trim range the code stays at 63 or 0
+and the residual grows with the mismatch.
 
 V_REF after calibration is V_REF at 27 C plus gain times the residual's move from the mid-code
-offset. In every case of the CSV it agrees with that sum within 1 uV, the CSV's resolution, so
-each run has settled by its end. Half a step of residual is 8 mV of V_REF.
+offset. A quarter step of residual is 4 mV of V_REF.
 
 ## V_REF against supply and temperature
 
@@ -132,16 +127,16 @@ The box TC comes from `tools/boxtc.py`. `build/records/model_sweep/supply_temp.c
 
 | vdd | V_REF at 27 C | V_REF from -40 to 125 C | box TC |
 |---|---|---|---|
-| 3.0 V | 1.199380 V | 1.198602 to 1.199509 V | 4.583 ppm/C |
-| 3.3 V | 1.199321 V | 1.198544 to 1.199450 V | 4.583 ppm/C |
-| 3.6 V | 1.199262 V | 1.198485 to 1.199391 V | 4.583 ppm/C |
+| 3.0 V | 1.199375 V | 1.198532 to 1.199508 V | 4.933 ppm/C |
+| 3.3 V | 1.199318 V | 1.198476 to 1.199452 V | 4.933 ppm/C |
+| 3.6 V | 1.199261 V | 1.198419 to 1.199395 V | 4.933 ppm/C |
 
-Line regulation at 27 C from 3.0 to 3.6 V: -0.196 mV/V. That is b0, since the model adds its
+Line regulation at 27 C from 3.0 to 3.6 V: -0.189 mV/V. That is b0, since the model adds its
 supply term to V_REF(T). The TC is therefore the same at every supply, and the line regulation
 the same at every temperature. The transistors' V_REF of the same fit run
-(`model_temp.txt`, bench model, tt, extracted core and pair) gives 5.009 ppm/C by the same box
-method at 3.3 V. The model's TC is 0.43 ppm/C lower, 0.085 mV over the 165 C box, and no point
-of its curve is more than 0.218 mV (vref_err_mv) from the transistors'.
+(`model_temp.txt`, bench model, tt, extracted core and pair) gives 5.273 ppm/C by the same box
+method at 3.3 V. The model's TC is 0.34 ppm/C lower, 0.067 mV over the 165 C box, and no point
+of its curve is more than 0.213 mV (vref_err_mv) from the transistors'.
 
 ## What the model leaves out
 
@@ -163,8 +158,8 @@ of its curve is more than 0.218 mV (vref_err_mv) from the transistors'.
 
 ## Run
 
-`make model-records` took 2 min 52 s with one ngspice at a time, its prerequisites already built:
-66 s for bench model, 106 s for the 361 calibration runs, and 0.1 s for the supply and temperature
-sweep. The output is in `build/records/model.txt` and `build/records/model_sweep.txt`. Each case
+`make model-records` took 8 min 54 s with one ngspice at a time, its prerequisites already built,
+while other benches ran on the machine: 253 s of it for the 361 calibration runs, and 0.1 s for
+the supply and temperature sweep. The output is in `build/records/model.txt` and `build/records/model_sweep.txt`. Each case
 keeps its deck and log under `build/records/model_sweep/cases`. The waveforms (2.7 MB a case) are
 deleted once they have been read.
