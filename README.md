@@ -64,7 +64,7 @@ make sim    # one power-up at typical with calibration: V_REF, start-up time, su
 make test   # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make sim` takes about two minutes of one core and ends with a summary such as this one (tt,
+`make sim` takes about four minutes of one core and ends with a summary such as this one (tt,
 3.3 V, 27 C, 10 us ramp, extracted core and pair, with logic):
 
 ```
