@@ -1,7 +1,7 @@
 # empref datasheet
 
 empref is a 1.2 V bandgap reference for IHP SG13G2, delivered as a hard IP with its offset
-controller. It runs from a 3.0 to 3.6 V supply over -40 to 125 C on about 9.4 uA at 3.3 V and
+controller. It runs from a 3.0 to 3.6 V supply over -40 to 125 C on about 9.5 uA at 3.3 V and
 27 C. A Kuijk core of npn13G2 transistors sets V_REF, and the base current of an npn13G2 fed a
 PTAT current takes out about half of the core's curvature (exponential curvature compensation).
 A two-stage Miller OTA closes the loop. At every power-up a SystemVerilog controller nulls the
@@ -172,13 +172,14 @@ calibration.
 
 ![PSRR](plots/psrr.png)
 
-PSRR is 73 to 74 dB at 1 kHz. It falls through 45 dB near 20 kHz and bottoms out at about 32 dB
+PSRR is 73.6 to 75.2 dB at 1 kHz. It falls through 45 dB near 20 kHz and bottoms out at about 32 dB
 near 200 kHz, where the loop no longer holds V_REF.
 
 ![loop gain and phase](plots/loop.png)
 
 The loop crosses unity at 39 to 53 kHz with 86 to 87 degrees of margin (bench loop, extracted
-core and OTA pair). The bias cell's own loop has 63 to 76 degrees (bench biasloop).
+core and OTA pair). The bias cell's own loop has 63 to 76 degrees (bench biasloop). These
+figures are from CI's run of commit 3cdb276 at tt, slow_cold and fast_hot.
 
 ## Crossings
 
