@@ -20,7 +20,7 @@ vgnd vss 0 0
 * benches'. Its figures agree with reltol=1e-4 (doc/calibration.md) at less of the CPU time.
 * The kit's HBT model stalls the time step in a few per cent of runs at any tolerance; a stall
 * is reproducible, and each deck that includes this rig keeps a setting at which all of its
-* runs went through (doc/failures.md): startup and calnom this one.
+* runs went through (doc/failures.md): calnom this one.
 .options reltol=5e-4
 
 * reset and clock through 1 kOhm; reset enters by a buffer on the logic rail

@@ -1,6 +1,10 @@
 * empref start-up: supply ramp, calibration, settling, supply current and HBT stress
 .param ramp_us=10 run_us=270 vlogic_off_us=1e6
 .include $ROOT/benches/powerup.inc
+* This bench's own tolerance: at the rig's 5e-4 with Sparse every run goes through but each 1 ms
+* ramp takes 18 to 28 minutes; at 3e-4 with the KLU solver all nine go through in about half the
+* CPU time, while at 5e-4 with KLU the run at slow_cold, 125 C and 3.6 V stalled (doc/failures.md).
+.options reltol=3e-4 klu
 .save v(vref) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh) i(vsup) v(vdd) v(hold) v(cal)
 .save v(xdut.xloop.a) v(xdut.xloop.xcore.e8) v(xdut.xloop.xcurv.cc) v(xdut.xloop.xcurv.cd) v(xdut.xloop.xbias.qc)
 
