@@ -282,7 +282,7 @@ as such in the last column.
        minutes. A machine may have two cores and CI is stopped at 120 minutes.
      - no later work could land
      - The power-up decks stop 270 us after the ramp, have 20 ns clock edges and stop their
-       clock 200 cycles after the ramp. They run at reltol=5e-4 (bench offset at 3e-4 with KLU,
+       clock 200 cycles after the ramp. They run at reltol=3e-4 with KLU (bench calnom at 5e-4,
        bench vlloss at 1e-4), since the HBT model stalls ngspice in a few per cent of runs at
        1e-3 and at 5e-4. CI_FIGURES
      - the README's CI times; the before and after of every power-up figure in

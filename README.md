@@ -202,7 +202,7 @@ before the sixth trial and the repairs of the power-up, and has not been rerun s
   cycles after the supply ramp, at least 30 us after ready, and the decks that read ready fail
   if it has not risen by then.
 - The power-up decks run at a looser tolerance than the static ones (reltol=1e-4): benches
-  startup and calnom at 5e-4, bench offset at 3e-4 with the KLU solver, bench vlloss at 1e-4. The kit's
+  startup and offset at 3e-4 with the KLU solver, bench calnom at 5e-4, bench vlloss at 1e-4. The kit's
   npn13G2 model stops ngspice with "timestep too small" in a few per cent of runs at any of
   these settings, at random points of a ramp or a code edge; a stop is reproducible, and each
   deck runs at a setting at which every one of its runs went through (`doc/failures.md`). Bench

@@ -8,7 +8,7 @@ the conditions that CI judges.
 
 "Before" is the power-up rig as it was: 400 us after a 10 us ramp, 5 ns clock edges, a clock
 that never stops, and reltol=1e-4 with Sparse in every deck. "After" is the rig of commit
-3cdb276: 270 us after the ramp (bench vlloss keeps 300 us), 20 ns clock edges, the clock stopped
+14da850: 270 us after the ramp (bench vlloss keeps 300 us), 20 ns clock edges, the clock stopped
 200 cycles after the ramp, and the tolerances in the README's notes. Both were run on the same
 circuit at tt with `signoff sim signoff/empref.toml BENCH -j 2` (extracted core and pair, with
 logic), side by side on two cores each of the same machine while CI ran pinned to two others.
@@ -16,11 +16,14 @@ CPU is user plus sys of the whole command, so it includes signoff's netlisting.
 
 | bench, runs | setting after | CPU before | CPU after | figures before | figures after |
 |---|---|---|---|---|---|
-| startup, tt at 3.3 V and 27 C, 10 us ramp (as `make sim`) | 5e-4, Sparse | 527 s | 243 s | V_REF 1.1994 V, start-up 146.41 us, 9.4903 uA, code 32, peak 31.563 uA, VCE 0.72035 V | V_REF 1.1994 V, start-up 146.43 us, 9.4903 uA, code 32, peak 31.564 uA, VCE 0.71962 V |
+| startup, tt at 3.3 V and 27 C, 10 us ramp (as `make sim`) | 3e-4, KLU | 527 s | 281 s | V_REF 1.1994 V, start-up 146.41 us, 9.4903 uA, code 32, peak 31.563 uA, VCE 0.72035 V | V_REF 1.1994 V, start-up 146.43 us, 9.4903 uA, code 32, peak 31.563 uA, VCE 0.7199 V |
 | offset, samples 1 to 3 | 3e-4, KLU | 1631 s | 677 s | offset before 0.00455, -3.66954, 0.31123 mV; after 0.0288433, -0.224961, 0.177258 mV; codes 32, 25, 32; V_REF 1.182027, 1.209822, 1.184423 V; least V_REF once the loop closes 1.13075, 1.15591, 1.13316 V | offset before 0.00449, -3.66966, 0.31109 mV; after 0.0288436, -0.224961, 0.177258 mV; codes 32, 25, 32; V_REF 1.182027, 1.209822, 1.184422 V; least V_REF 1.13066, 1.15592, 1.13309 V |
 | vlloss, tt | 1e-4, Sparse | 304 s | 182 s | V_REF's shift 0.224 mV, no line high | V_REF's shift 0.226 mV, no line high |
 | calnom, tt | 5e-4, Sparse | 323 s | 152 s | residual 0.049893 mV, code 32, V_REF 1.1994 V, ready 155.51 us, least V_REF 1.1467 V | residual 0.049893 mV, code 32, V_REF 1.1994 V, ready 155.52 us, least V_REF 1.1465 V |
 
+The startup run after was made while CI ran on all eight cores; at 5e-4 with Sparse, beside the
+other runs, the same power-up took 243 s with the same figures (VCE 0.71962 V). KLU at 3e-4
+saves little on a 10 us ramp; its gain is on the 1 ms ramps (`doc/failures.md`, "CI time").
 calnom's pair was run earlier on the same circuit, two runs side by side. The figures agree to
 the digits given except the offset before calibration (up to 0.15 uV), ready and the start-up
 time (about 10 ns, from the slower clock edges), the largest VCE (0.7 mV), and the least V_REF

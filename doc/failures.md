@@ -152,8 +152,8 @@ block testbenches at the typical corner unless the entry says otherwise.
   while vlogic fell through the lsup latches' threshold (at 95.7 us in every corner).
   A stop is reproducible: the same deck stops at the same time point on every run, here and in
   CI, while any change to a deck or a cell draws its time steps anew. So each power-up deck runs
-  at a setting at which every one of its runs went through here: benches startup and calnom at
-  5e-4 with Sparse, bench vlloss at 1e-4, bench offset at 3e-4 with the KLU solver.
+  at a setting at which every one of its runs went through here: bench calnom at 5e-4 with
+  Sparse, bench vlloss at 1e-4, benches offset and startup at 3e-4 with the KLU solver.
   Two stops were read node by node. In sample 3 q1 sat in saturation from 7 us, its base up to
   50 mV above its collector, and it stopped at 8.54 us as it came out (VBE 0.36 V). With mn6
   narrower (1u/4u) and mpf wider (16u/1u) the collector stayed 0.1 to 0.3 V above the base
@@ -196,6 +196,8 @@ block testbenches at the typical corner unless the entry says otherwise.
     1 ms ramp runs took 18 to 28 minutes each at 5e-4 with Sparse, against 10 to 12 with KLU.
     In the same run the unchanged decks of benches cmpdecide and trimstep took 1.9 and 2.2
     times as long as in attempt 2, so the machine's load moves these figures by up to twice.
+  Bench startup then moved to 3e-4 with KLU, at which its nine runs went through in 2,903 s of
+  CPU on four cores (852 s wall) against 5,847 s of run time in attempt 3's CI: CI_K3.
   What would bring it down: the cause of the HBT model's stalls, so that every deck can run at
   5e-4 or looser with KLU; attempt 2, at 5e-4 with KLU, took two thirds of attempt 3's CPU.
 
