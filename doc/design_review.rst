@@ -284,7 +284,9 @@ as such in the last column.
      - The power-up decks stop 270 us after the ramp, have 20 ns clock edges and stop their
        clock 200 cycles after the ramp. They run at reltol=3e-4 with KLU (bench calnom at 5e-4,
        bench vlloss at 1e-4), since the HBT model stalls ngspice in a few per cent of runs at
-       1e-3 and at 5e-4. CI_FIGURES
+       1e-3 and at 5e-4. CI then took 35.3 minutes and 185.7 core-minutes
+       on 8 cores; no whole run pinned to two cores was timed. The 150 core-minutes are
+       missed (signoff/pending, ci_time).
      - the README's CI times; the before and after of every power-up figure in
        doc/calibration.md
    * - C2

@@ -106,7 +106,7 @@ Longer records are make targets outside CI:
 
 ## Results
 
-From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit 3cdb276, with
+From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit 14da850, with
 an empty HOME), which ends SIGNOFF PASS, as do core and ota_pair. `doc/datasheet.md` gives every
 row at each corner. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and
 HBTs), fast_hot (ff, 3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and
@@ -114,7 +114,17 @@ the OTA pair as extracted from their layout with every other block from its sche
 logic" adds the controller in d_cosim. signoff prints "met on the schematic" for these rows,
 since most blocks are not drawn.
 
-CI_TIMES
+CI on 8 cores took 35.3 minutes and 185.7 core-minutes of CPU (user plus sys of `.ci/run` on a
+clean clone of commit 14da850, empty HOME; one extra run of bench startup used a ninth process
+for 5 of those minutes). That misses the target of 150 core-minutes. No whole run pinned to two
+cores (`taskset -c 0,1 bash .ci/run`) was timed: the one made of commit 3cdb276, whose bench
+startup still ran at 5e-4 with Sparse (46.2 minutes and 263.6 core-minutes on 8 cores), was
+stopped after 64 minutes, with bench offset's 20 samples done at 46 minutes and the 1 ms ramps
+under way, while other benches used the other cores. By the ratio of the CI before this change
+(89 minutes pinned for 195 core-minutes on 8 cores), 14da850 would take about 85 minutes pinned;
+that is an estimate, not a measurement. The item is listed in `signoff/pending` as ci_time, with
+its attempts in `doc/failures.md` ("CI time"). The before and after of each power-up bench are
+in `doc/calibration.md`.
 
 | row | limit | value (worst) | status | run | netlist |
 |---|---|---|---|---|---|

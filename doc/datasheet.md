@@ -89,10 +89,10 @@ over them is given.
 | iq | <= 20 uA | 9.49 |  |  | startup | extracted, with logic |
 | iq_corners | <= 20 uA | 9.49 | 7.344 | 12.86 | startup | extracted, with logic |
 | startup | <= 200 us | 146.4 | 147.5 | 146.2 | startup | extracted, with logic |
-| startup_slow_ramp | <= 200 us | 0 | 43.52 | 0 | startup | extracted, with logic |
+| startup_slow_ramp | <= 200 us | 0 | 43.51 | 0 | startup | extracted, with logic |
 | vref_typ | 1.188 to 1.212 V | 1.199 |  |  | startup | extracted, with logic |
 | vref_corners | 1.176 to 1.224 V | 1.199 | 1.202 | 1.194 | startup | extracted, with logic |
-| hbt_vce | <= 1.2 V | 0.5373 | 0.5616 | 0.5284 | startup | extracted, with logic |
+| hbt_vce | <= 1.2 V | 0.5375 | 0.5615 | 0.5285 | startup | extracted, with logic |
 | psrr | >= 45 dB | 73.65 | 74.38 | 75.16 | psrr | extracted |
 | pm | >= 55 deg | 86.81 | 87.39 | 86.41 | loop | extracted |
 | model_vref | <= 1.0 mV | 0.2132 |  |  | model | model against extracted |
@@ -113,10 +113,10 @@ over them is given.
 | wide_metal_spacing | <= 0 violations | 0 |  |  | rules | GDS |
 | vref_settled | <= 0.6 mV | 0.001 | 0 | 0 | startup | extracted, with logic |
 | vref_settled_samples | <= 0.6 mV | 0 to 0.001 |  |  | offset | extracted, with logic |
-| hbt_vce_corners | <= 1.2 V | 0.7196 | 0.8509 | 0.5284 | startup | extracted, with logic |
+| hbt_vce_corners | <= 1.2 V | 0.7199 | 0.8512 | 0.5285 | startup | extracted, with logic |
 | hbt_vce_slow_ramp | <= 1.2 V | 0.6903 | 0.8097 | 0.5125 | startup | extracted, with logic |
-| idd_peak | <= 50 uA | 31.56 | 48.4 | 19.87 | startup | extracted, with logic |
-| idd_peak_slow_ramp | <= 50 uA | 19.99 | 19.69 | 21.86 | startup | extracted, with logic |
+| idd_peak | <= 50 uA | 31.56 | 48.4 | 19.86 | startup | extracted, with logic |
+| idd_peak_slow_ramp | <= 50 uA | 19.95 | 19.72 | 21.85 | startup | extracted, with logic |
 | bias_pm | >= 55 deg | 71.63 | 76.05 | 63.23 | biasloop | extracted |
 | vlogic_loss | <= 6 mV | 0.226 | 0.034 | 0.274 | vlloss | extracted, with logic |
 | vlogic_loss_lines | <= 0 lines | 0 | 0 | 0 | vlloss | extracted, with logic |
@@ -131,7 +131,7 @@ startup_slow_ramp reads 0 where calibration has ended before the supply reaches 
 The plots below are made by `make datasheet-plots` (`tools/datasheet_plots.py`) from the same run,
 except the drawn core (`make layout-png`).
 
-Run: `signoff run signoff/empref.toml` in CI's `.ci/run` on a clean clone of commit 3cdb276.
+Run: `signoff run signoff/empref.toml` in CI's `.ci/run` on a clean clone of commit 14da850.
 
 ## Calibration
 
@@ -147,7 +147,7 @@ controller (extracted core and OTA pair, with logic):
 | V_REF, range | 1.1270 to 1.2635 V | 1.1567 to 1.2098 V |
 | codes reached (of 0 to 63, mid 32) | | 25 to 37 |
 
-Run: CI's `.ci/run` on a clean clone of commit 3cdb276 (bench offset, tt, 20 samples, sigma over
+Run: CI's `.ci/run` on a clean clone of commit 14da850 (bench offset, tt, 20 samples, sigma over
 the samples with n - 1). "Before calibration" is the offset at mid code and V_REF with it, read in
 closed loop just before hold rises.
 
@@ -179,7 +179,7 @@ near 200 kHz, where the loop no longer holds V_REF.
 
 The loop crosses unity at 39 to 53 kHz with 86 to 87 degrees of margin (bench loop, extracted
 core and OTA pair). The bias cell's own loop has 63 to 76 degrees (bench biasloop). These
-figures are from CI's run of commit 3cdb276 at tt, slow_cold and fast_hot.
+figures are from CI's run of commit 14da850 at tt, slow_cold and fast_hot.
 
 ## Crossings
 
@@ -198,11 +198,11 @@ state (bench startup, extracted core and OTA pair, with logic):
 
 | conditions | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| the corner's own supply and temperature, 10 us ramp (row hbt_vce_corners) | 0.720 V | 0.851 V | 0.528 V |
-| 3.6 V and 125 C, 10 us ramp (row hbt_vce) | 0.537 V | 0.562 V | 0.528 V |
+| the corner's own supply and temperature, 10 us ramp (row hbt_vce_corners) | 0.720 V | 0.851 V | 0.529 V |
+| 3.6 V and 125 C, 10 us ramp (row hbt_vce) | 0.538 V | 0.562 V | 0.529 V |
 | the corner's own, 1 ms ramp (row hbt_vce_slow_ramp) | 0.690 V | 0.810 V | 0.513 V |
 
-Run: CI's `.ci/run` on a clean clone of commit 3cdb276. On the 1 ms ramp a PMOS diode holds the
+Run: CI's `.ci/run` on a clean clone of commit 14da850. On the 1 ms ramp a PMOS diode holds the
 bias cell's q1 collector a threshold under vdd until the cell has headroom; without it q1 saw
 1.575 V at slow_cold.
 
@@ -240,7 +240,7 @@ OpenVAF for ngspice. Bench model fits its parameters at tt from a few transistor
 | PSRR, 10 Hz to 100 kHz | 0.61 dB | |
 | supply current, -40 to 125 C | 0.004 uA | |
 
-Run: bench model in CI's `.ci/run` on a clean clone of commit 3cdb276, tt.
+Run: bench model in CI's `.ci/run` on a clean clone of commit 14da850, tt.
 `doc/model.md` gives its equations, what it leaves out, and the records made with it.
 
 ## Controller
