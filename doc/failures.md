@@ -197,9 +197,10 @@ block testbenches at the typical corner unless the entry says otherwise.
     In the same run the unchanged decks of benches cmpdecide and trimstep took 1.9 and 2.2
     times as long as in attempt 2, so the machine's load moves these figures by up to twice.
   Bench startup then moved to 3e-4 with KLU, at which its nine runs went through in 2,903 s of
-  CPU on four cores (852 s wall) against 5,847 s of run time in attempt 3's CI: CI of commit 14da850 took 35.3 minutes and 185.7 core-minutes on 8 cores.
+  CPU on four cores (852 s wall) against 5,847 s of run time in attempt 3's CI. CI of commit
+  14da850 then took 35.3 minutes and 185.7 core-minutes on 8 cores, still over 150.
   What would bring it down: the cause of the HBT model's stalls, so that every deck can run at
-  5e-4 or looser with KLU; attempt 2, at 5e-4 with KLU, took two thirds of attempt 3's CPU.
+  5e-4 or looser with KLU; attempt 2, at 5e-4 with KLU, took 174 core-minutes with two stalls.
 
 ## Stretch rows
 
