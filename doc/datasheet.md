@@ -262,7 +262,7 @@ These are open and listed in `signoff/pending`:
 
 | item | what is open |
 |---|---|
-| vref_sigma (stretch) | 15.9 mV sigma after calibration against 4 mV. The residual of a search that rounds to half of the 1 mV step gives about 4.2 mV alone, and the core's HBT mismatch the rest. |
+| vref_sigma (stretch, out of reach) | 12.5 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of 14da850). The residual of the six-trial search, 0.14 mV sigma, gives about 2.2 mV of it, and the core's HBT mismatch the rest. |
 | calibrated_tc | the TC of calibrated mismatch samples is 20.7 to 67.3 ppm/C, four of six above 25 ppm/C |
 
 Noise was not simulated. V_REF is unbuffered and has no trim of its own.
