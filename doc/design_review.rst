@@ -285,8 +285,9 @@ as such in the last column.
        clock 200 cycles after the ramp. They run at reltol=3e-4 with KLU (bench calnom at 5e-4,
        bench vlloss at 1e-4), since the HBT model stalls ngspice in a few per cent of runs at
        1e-3 and at 5e-4. CI then took 35.3 minutes and 185.7 core-minutes
-       on 8 cores; no whole run pinned to two cores was timed. The 150 core-minutes are
-       missed (signoff/pending, ci_time).
+       on 8 cores, where contention swells the user time, and 42.3 minutes and 79.7
+       core-minutes pinned to two cores (commit fd64d94, the same decks), inside 100 minutes
+       and 150 core-minutes.
      - the README's CI times; the before and after of every power-up figure in
        doc/calibration.md
    * - C2

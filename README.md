@@ -114,17 +114,16 @@ the OTA pair as extracted from their layout with every other block from its sche
 logic" adds the controller in d_cosim. signoff prints "met on the schematic" for these rows,
 since most blocks are not drawn.
 
-CI on 8 cores took 35.3 minutes and 185.7 core-minutes of CPU (user plus sys of `.ci/run` on a
-clean clone of commit 14da850, empty HOME; one extra run of bench startup used a ninth process
-for 5 of those minutes). That misses the target of 150 core-minutes. No whole run pinned to two
-cores (`taskset -c 0,1 bash .ci/run`) was timed: the one made of commit 3cdb276, whose bench
-startup still ran at 5e-4 with Sparse (46.2 minutes and 263.6 core-minutes on 8 cores), was
-stopped after 64 minutes, with bench offset's 20 samples done at 46 minutes and the 1 ms ramps
-under way, while other benches used the other cores. By the ratio of the CI before this change
-(89 minutes pinned for 195 core-minutes on 8 cores), 14da850 would take about 85 minutes pinned;
-that is an estimate, not a measurement. The item is listed in `signoff/pending` as ci_time, with
-its attempts in `doc/failures.md` ("CI time"). The before and after of each power-up bench are
-in `doc/calibration.md`.
+CI's time is judged pinned to two cores, since a later machine may have only two and CI is
+stopped at 120 minutes. `taskset -c 0,1 bash .ci/run` on a clean clone of commit fd64d94 with an
+empty HOME took 42.3 minutes and 79.7 core-minutes of CPU (user plus sys, from GNU time), against
+the project's 100 minutes and 150 core-minutes, and ended SIGNOFF PASS on all three
+configurations with every figure of the tables below. The design review's own pinned run of the
+same commit took 57.4 minutes and 109.4 core-minutes, so the machine's load moves these figures
+by a third. On 8 cores CI took 35.3 minutes and 185.7 core-minutes (commit 14da850, which differs
+from fd64d94 only in documents and the pending list); there the runs' contention swells the user
+time. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
+after of each power-up bench in `doc/calibration.md`.
 
 | row | limit | value (worst) | status | run | netlist |
 |---|---|---|---|---|---|

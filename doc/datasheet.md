@@ -264,6 +264,5 @@ These are open and listed in `signoff/pending`:
 |---|---|
 | vref_sigma (stretch, out of reach) | 12.5 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of 14da850). The residual of the six-trial search, 0.14 mV sigma, gives about 2.2 mV of it, and the core's HBT mismatch the rest. |
 | calibrated_tc | the TC of calibrated mismatch samples is 16.7 to 44.9 ppm/C, two of the four that gave a value above 25 ppm/C (make calibrated-tc, commit 3cdb276) |
-| ci_time | CI takes 185.7 core-minutes on 8 cores against the project's 150 (a test-time item, not a product limit) |
 
 Noise was not simulated. V_REF is unbuffered and has no trim of its own.
