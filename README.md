@@ -120,9 +120,10 @@ empty HOME took 42.3 minutes and 79.7 core-minutes of CPU (user plus sys, from G
 the project's 100 minutes and 150 core-minutes, and ended SIGNOFF PASS on all three
 configurations with every figure of the tables below. The design review's own pinned run of the
 same commit took 57.4 minutes and 109.4 core-minutes, so the machine's load moves these figures
-by a third. On 8 cores CI took 35.3 minutes and 185.7 core-minutes (commit 14da850, which differs
-from fd64d94 only in documents and the pending list); there the runs' contention swells the user
-time. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
+by a third. On 8 cores `.ci/run` of commit 86b80f6 (the same decks, cells and tests) took 16.8
+minutes and 86.9 core-minutes on a clean clone with an empty HOME, every figure again equal to
+the tables below; the run of 14da850 on 8 cores had taken 35.3 minutes and 185.7 core-minutes on
+a busier machine, since there the runs' contention swells the user time. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
 after of each power-up bench in `doc/calibration.md`.
 
 | row | limit | value (worst) | status | run | netlist |

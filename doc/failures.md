@@ -182,7 +182,7 @@ block testbenches at the typical corner unless the entry says otherwise.
 
 ## CI time
 
-- **CI missed 150 core-minutes on 8 cores and 100 minutes pinned to two (attempts 1 to 3).**
+- **CI missed 150 core-minutes on 8 cores (attempts 1 to 3).**
   Before, CI took 195 core-minutes on 8 cores and 172 pinned, in 89 minutes.
   - Attempt 1: the power-up decks stop 270 us after the ramp instead of 400, have 20 ns clock
     edges instead of 5 ns, and stop the clock 200 cycles after the ramp, at reltol=1e-3. Bench
@@ -199,7 +199,7 @@ block testbenches at the typical corner unless the entry says otherwise.
   Bench startup then moved to 3e-4 with KLU, at which its nine runs went through in 2,903 s of
   CPU on four cores (852 s wall) against 5,847 s of run time in attempt 3's CI. CI of commit
   14da850 then took 35.3 minutes and 185.7 core-minutes on 8 cores, still over 150.
-  What would bring it down: the cause of the HBT model's stalls, so that every deck can run at
+  What would bring it down further: the cause of the HBT model's stalls, so that every deck can run at
   5e-4 or looser with KLU; attempt 2, at 5e-4 with KLU, took 174 core-minutes with two stalls.
   The 8-core figure was the wrong measure. Pinned to two cores, where no other run shares the
   cores' pipelines, `.ci/run` of commit fd64d94 (the decks of 14da850) took 42.3 minutes and
