@@ -17,7 +17,7 @@ rcal cal vss 1k
 rhold hold vss 1k
 req eq vss 1k
 
-xref vdd vss vref vref t4 t3 t2 t1 t0 th cal hold eq out ok pb bfo bfi refloop
+xref vdd vss vref vref t4 t3 t2 t1 t0 th cal hold eq out ok pb bfo bfi vss vss vss vss vss vss vss refloop
 cload vref 0 10p
 
 * the break: a series voltage and a shunt current, each driven alone

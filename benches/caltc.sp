@@ -24,11 +24,13 @@ cclk clk_buf 0 5f
 xbcmp cmp_buf cmp vlogic vss sg13g2_buf_1
 xbok ok_buf ok vlogic vss sg13g2_buf_1
 
-abin [cmp_buf ok_buf rst_buf clk_buf] [dcmp dok drst dclk] tologic
+* the TC code held at 0: this bench is the record of the untrimmed part
+vtcin tcin 0 0
+abin [tcin tcin tcin tcin tcin tcin tcin cmp_buf ok_buf rst_buf clk_buf] [dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 dcmp dok drst dclk] tologic
 .model tologic adc_bridge in_low={0.45*vlogic} in_high={0.55*vlogic}
-actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] empref_ctrl
+actrl [dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 dcmp dok drst dclk] [dtl6 dtl5 dtl4 dtl3 dtl2 dtl1 dtl0 dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] empref_ctrl
 .model empref_ctrl d_cosim simulation="$ROOT/build/ctrl/empref_ctrl_cosim.so"
-about [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] [ready ctl_eq ctl_hold ctl_cal ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0 ctl_th] fromlogic
+about [dtl6 dtl5 dtl4 dtl3 dtl2 dtl1 dtl0 dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] [tc6 tc5 tc4 tc3 tc2 tc1 tc0 ready ctl_eq ctl_hold ctl_cal ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0 ctl_th] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
 xbcal cal ctl_cal vlogic vss sg13g2_buf_1
 xbhold hold ctl_hold vlogic vss sg13g2_buf_1
@@ -62,7 +64,7 @@ rcode1 code1 trim1 1g
 rcode0 code0 trim0 1g
 rcodeh codeh trimh 1g
 
-xdut vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eq cmp ok empref
+xdut vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eq cmp ok tc6 tc5 tc4 tc3 tc2 tc1 tc0 empref
 cload vref 0 10p
 
 .save v(vref) v(ready) v(hold) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh)

@@ -5,23 +5,22 @@
 .include $ROOT/cells/curv.spice
 .include $ROOT/cells/ota_pair.spice
 .include $ROOT/cells/trimdac.spice
+.include $ROOT/cells/tctrim.spice
 .include $ROOT/cells/lsup.spice
 .include $ROOT/cells/lsdn.spice
 .include $ROOT/cells/vlsense.spice
 .include $ROOT/benches/static.inc
 
-* The sweeps run out from 27 C both ways, as in the tc bench, because an operating point
-* solved from scratch at -40 C fails at slow_cold.
+* One sweep from 125 C down to -40 C in 1 C steps, every point from its solved neighbour, as in
+* the tc bench: an operating point solved from scratch at -40 C fails at slow_cold, and with the
+* TC trim in the circuit one at 27 C failed at fast_hot.
 .control
 save v(vref)
-dc temp 27 -40 -1
-let last = length(v(vref)) - 1
-let warm = v(vref)[0]
-let cold = v(vref)[last]
+dc temp 125 -40 -1
+let warm = v(vref)[98]
+let cold = v(vref)[165]
+let hot = v(vref)[0]
 echo "vref_v = $&warm"
 echo "vref_v = $&cold"
-dc temp 27 125 1
-let last = length(v(vref)) - 1
-let hot = v(vref)[last]
 echo "vref_v = $&hot"
 .endc

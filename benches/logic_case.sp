@@ -19,15 +19,20 @@ vrst rst 0 pwl(0 0 1u 0 1.02u {vlogic} {rst_us*1u} {vlogic} {rst_us*1u+10n} 0
 vclkrun clk_run 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
 bclk clk 0 v = (time < {stop_us*1u} || time > {(stop_us+stop_len_us)*1u}) ? v(clk_run) : 0
 
-* controller: inputs and outputs are one vector each, listed MSB first
-abin [cmp ok rst clk] [dcmp dok drst dclk] tologic
+* controller: inputs and outputs are one vector each, listed MSB first; TC code 0 on tc[6:0]
+vtc tcin 0 0
+abin [tcin tcin tcin tcin tcin tcin tcin cmp ok rst clk] [dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 dcmp dok drst dclk] tologic
 .model tologic adc_bridge in_low={0.45*vlogic} in_high={0.55*vlogic}
-actrl [dcmp dok drst dclk] [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] empref_ctrl
+actrl [dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 dcmp dok drst dclk]
++ [dtl6 dtl5 dtl4 dtl3 dtl2 dtl1 dtl0 dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] empref_ctrl
 .model empref_ctrl d_cosim simulation="$ROOT/build/ctrl/empref_ctrl_cosim.so"
-about [dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] [ready eqline hold cal trim4 trim3 trim2 trim1 trim0 trimh] fromlogic
+about [dtl6 dtl5 dtl4 dtl3 dtl2 dtl1 dtl0 dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth]
++ [tcl6 tcl5 tcl4 tcl3 tcl2 tcl1 tcl0 ready eqline hold cal trim4 trim3 trim2 trim1 trim0 trimh] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
 
-ndut vdd 0 vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eqline cmp ok empref_fit
+* the model of the IP, with the TC code lines that the controller forwards
+ndut vdd 0 vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eqline cmp ok
++ tcl6 tcl5 tcl4 tcl3 tcl2 tcl1 tcl0 empref_fit
 cload vref 0 10p
 
 .control

@@ -1,5 +1,7 @@
 #!/usr/bin/env bash
-# Icarus reset test of the offset controller; prints reset_unknowns = N
+# Icarus reset test of the offset controller; prints reset_tc_failures = N and reset_unknowns = N,
+# and exits 1 when a check of the TC code lines failed, since the logic bench reads only the
+# reset figures
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -14,5 +16,15 @@ vvp -n "$out/logic_reset.vvp" | tee "$out/logic_reset.log"
 
 grep -q '^reset_unknowns = [0-9][0-9]*$' "$out/logic_reset.log" || {
   echo "logic_reset: no reset_unknowns line" >&2
+  exit 1
+}
+
+tc_failures=$(sed -n 's/^reset_tc_failures = \([0-9][0-9]*\)$/\1/p' "$out/logic_reset.log")
+[[ -n $tc_failures ]] || {
+  echo "logic_reset: no reset_tc_failures line" >&2
+  exit 1
+}
+(( tc_failures == 0 )) || {
+  echo "logic_reset: $tc_failures checks of the TC code lines failed" >&2
   exit 1
 }

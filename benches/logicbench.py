@@ -188,7 +188,8 @@ def judge(case, params, waves, vlogic):
 
 
 def reset_test(run_dir):
-    """Unknown output bits, their lines, and the reasons that the test's own search failed."""
+    """Unknown output bits, their lines, the reasons that the test's own search failed, and those
+    that its checks of the TC code lines failed."""
     folder = os.path.join(run_dir, "reset")
     result = subprocess.run(["bash", os.path.join(ROOT, "benches", "logic_reset.sh"), folder],
                             capture_output=True, text=True)
@@ -197,14 +198,25 @@ def reset_test(run_dir):
     return read_reset(result.returncode, result.stdout + result.stderr)
 
 
+# the script's own words when it exits 1 for failed checks of the TC code lines alone
+TC_FAILED = re.compile(r"^logic_reset: (\d+) checks of the TC code lines failed$", re.M)
+
+
 def read_reset(returncode, text):
+    keys = ("reset_ready_ns", "reset_code", "reset_null", "reset_tc_failures", "reset_unknowns")
     figures = {}
-    for key in ("reset_ready_ns", "reset_code", "reset_null", "reset_unknowns"):
+    for key in keys:
         found = re.findall(rf"^{key} = (\d+)$", text, re.M)
         if len(found) != 1:
             break
         figures[key] = int(found[0])
-    if returncode != 0 or len(figures) != 4:
+    # The script exits 1 when a check of the TC code lines failed: that is a failed case, and any
+    # other exit, or a figure missing, is a failed run.
+    complete = len(figures) == len(keys)
+    tc_failed = TC_FAILED.findall(text)
+    tc_exit = (returncode == 1 and complete and figures["reset_tc_failures"] > 0
+               and tc_failed == [str(figures["reset_tc_failures"])])
+    if not complete or (returncode != 0 and not tc_exit) or (returncode == 0 and figures["reset_tc_failures"]):
         raise modelfit.RunError(f"the Icarus reset test failed (exit {returncode}):\n" + text[-2000:])
 
     reasons = []
@@ -212,8 +224,13 @@ def read_reset(returncode, text):
         reasons.append("ready not reached")
     if figures["reset_code"] != figures["reset_null"]:
         reasons.append(f"ended on code {figures['reset_code']}, expected {figures['reset_null']}")
+    tc_reasons = [line for line in text.splitlines() if line.startswith("tc forwarding")]
+    if len(tc_reasons) > 5:
+        tc_reasons = tc_reasons[:5] + [f"and {len(tc_reasons) - 5} more"]
+    if figures["reset_tc_failures"] and not tc_reasons:
+        tc_reasons = [f"{figures['reset_tc_failures']} checks of the TC code lines failed"]
     unknown_lines = [line for line in text.splitlines() if line.startswith("unknown output")]
-    return figures["reset_unknowns"], unknown_lines, reasons
+    return figures["reset_unknowns"], unknown_lines, reasons, tc_reasons
 
 
 def main(argv=None):
@@ -243,9 +260,11 @@ def main(argv=None):
 
         unknowns, unknown_lines = 0, []
         if not args.cases:
-            unknowns, unknown_lines, reasons = reset_test(run_dir)
+            unknowns, unknown_lines, reasons, tc_reasons = reset_test(run_dir)
             if reasons:
                 failed.append(("reset_search", reasons))
+            if tc_reasons:
+                failed.append(("reset_tc", tc_reasons))
     except modelfit.RunError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 2
@@ -253,7 +272,8 @@ def main(argv=None):
     print(f"step_mv = {1e3 * params['step']:.5g}")
     print(f"half_mv = {1e3 * params['half']:.5g}")
     print(f"threshold_mv = {1e3 * threshold(params):.5g}")
-    print(f"cases = {len(cases) + (0 if args.cases else 1)}")
+    # the reset test counts twice: its own search, and its checks of the TC code lines
+    print(f"cases = {len(cases) + (0 if args.cases else 2)}")
     for name, reasons in failed:
         print(f"failed case {name}: {'; '.join(reasons)}")
     print(f"failures = {len(failed)}")

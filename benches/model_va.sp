@@ -1,5 +1,6 @@
 * model bench, Verilog-A model: the conditions of the transistor runs, with the fitted model in
 * place of the IP (its parameters in model_params.spice, written by the fit into the run folder)
+* The TC trim lines stay at code 0 until the last loop.
 .include model_params.spice
 
 vsup vsupply 0 {vdd} ac 1
@@ -21,13 +22,30 @@ rt2 t2src trim2 1k
 rt1 t1src trim1 1k
 rt0 t0src trim0 1k
 rth thsrc trimh 1k
+* TC trim lines: line 6 the sign, 5 to 0 the magnitude; all low is code 0
+.param tcline6=0 tcline5=0 tcline4=0 tcline3=0 tcline2=0 tcline1=0 tcline0=0
+vtc6 tc6src vss {vlogic*tcline6}
+vtc5 tc5src vss {vlogic*tcline5}
+vtc4 tc4src vss {vlogic*tcline4}
+vtc3 tc3src vss {vlogic*tcline3}
+vtc2 tc2src vss {vlogic*tcline2}
+vtc1 tc1src vss {vlogic*tcline1}
+vtc0 tc0src vss {vlogic*tcline0}
+rtc6 tc6src tc6 1k
+rtc5 tc5src tc5 1k
+rtc4 tc4src tc4 1k
+rtc3 tc3src tc3 1k
+rtc2 tc2src tc2 1k
+rtc1 tc1src tc1 1k
+rtc0 tc0src tc0 1k
 rcal cal vss 1k
 rhold hold vss 1k
 req eq vss 1k
 rcmp cmp vss 1meg
 rok ok vss 1meg
 
-ndut vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eq cmp ok empref_fit
+ndut vdd vss vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eq cmp ok
++ tc6 tc5 tc4 tc3 tc2 tc1 tc0 empref_fit
 cload vref 0 10p
 
 .control
@@ -61,6 +79,38 @@ foreach code 16 32 49
   op
   let vref_v = v(vref)
   echo "point code = $code vref_v = $&vref_v"
+end
+
+* V_REF at TC codes -48, -16, 0, 16 and 48, at mid code, on the transistors' grid of bench
+* model's TC trim run: -40 to 125 C in 5 C steps
+alterparam line4 = 0
+alterparam line3 = 0
+alterparam line2 = 0
+alterparam line1 = 0
+alterparam line0 = 0
+alterparam lineh = 0
+set wr_singlescale
+foreach code -48 -16 0 16 48
+  let mag = abs($code)
+  let tcline6 = $code lt 0
+  let tcline5 = floor(mag / 32)
+  let tcline4 = floor(mag / 16) - 2 * floor(mag / 32)
+  let tcline3 = floor(mag / 8) - 2 * floor(mag / 16)
+  let tcline2 = floor(mag / 4) - 2 * floor(mag / 8)
+  let tcline1 = floor(mag / 2) - 2 * floor(mag / 4)
+  let tcline0 = mag - 2 * floor(mag / 2)
+  alterparam tcline6 = $&tcline6
+  alterparam tcline5 = $&tcline5
+  alterparam tcline4 = $&tcline4
+  alterparam tcline3 = $&tcline3
+  alterparam tcline2 = $&tcline2
+  alterparam tcline1 = $&tcline1
+  alterparam tcline0 = $&tcline0
+  reset
+  dc temp 125 -40 -5
+  let tccode = 0 * v(vref) + $code
+  wrdata model_va_tctrim.txt v(vref) tccode
+  set appendwrite
 end
 .endc
 .end

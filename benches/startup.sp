@@ -6,7 +6,7 @@
 * CPU time, while at 5e-4 with KLU the run at slow_cold, 125 C and 3.6 V stalled (doc/failures.md).
 .options reltol=3e-4 klu
 .save v(vref) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trimh) i(vsup) v(vdd) v(hold) v(cal)
-.save v(xdut.xloop.a) v(xdut.xloop.xcore.e8) v(xdut.xloop.xcurv.cc) v(xdut.xloop.xcurv.cd) v(xdut.xloop.xbias.qc)
+.save v(xdut.xloop.a) v(xdut.xloop.e8) v(xdut.xloop.xcurv.cc) v(xdut.xloop.xcurv.cd) v(xdut.xloop.xbias.qc)
 
 .control
 let ramp = @vramp[dc] * 1u
@@ -58,7 +58,7 @@ echo idd_ua = $&idd_ua
 
 * every HBT's emitter is on vss, so its collector voltage is its VCE
 let vce_max_v = 0
-foreach collector xdut.xloop.a xdut.xloop.xcore.e8 xdut.xloop.xcurv.cc xdut.xloop.xcurv.cd xdut.xloop.xbias.qc
+foreach collector xdut.xloop.a xdut.xloop.e8 xdut.xloop.xcurv.cc xdut.xloop.xcurv.cd xdut.xloop.xbias.qc
   let vce_node = vecmax(v($collector))
   if vce_node > vce_max_v
     let vce_max_v = vce_node

@@ -1,12 +1,17 @@
 * empref vlloss: the logic rail removed in the middle of the offset search
 .param ramp_us=10 run_us=300 vlogic_off_us=95
 .include $ROOT/benches/powerup.inc
+* TC code +63 from the chip: its lines are high from the end of the settle state, so the loss of
+* the logic rail must clear them too, and V_REF returns to its untrimmed value
+* (after the rig, whose own default it replaces)
+.param tccode=63
 
 * The lsup latches flip while vlogic falls through their threshold, and at reltol=1e-3 and 5e-4
 * the time step collapsed there at tt and fast_hot, so this deck keeps 1e-4.
 .options reltol=1e-4
 .save v(vref) v(hold) v(cal) v(vlogic)
 .save v(xdut.calh) v(xdut.holdh) v(xdut.eqh) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.th)
+.save v(xdut.ts) v(xdut.tm5) v(xdut.tm4) v(xdut.tm3) v(xdut.tm2) v(xdut.tm1) v(xdut.tm0)
 
 .control
 let ramp = @vramp[dc] * 1u
@@ -24,10 +29,11 @@ let before_off = t_off - 1u
 meas tran cal_at_loss find v(xdut.calh) at=$&before_off
 meas tran hold_at_loss find v(xdut.holdh) at=$&before_off
 
-* after: every shifted line low (mid code, loop closed) and V_REF back at its mid-code value
+* after: every shifted line low (mid code, loop closed, TC code 0) and V_REF back at its mid-code
+* value
 let tlast = tstop - 1u
 let lines_high = 0
-foreach line xdut.calh xdut.holdh xdut.eqh xdut.t4 xdut.t3 xdut.t2 xdut.t1 xdut.t0 xdut.th
+foreach line xdut.calh xdut.holdh xdut.eqh xdut.t4 xdut.t3 xdut.t2 xdut.t1 xdut.t0 xdut.th xdut.ts xdut.tm5 xdut.tm4 xdut.tm3 xdut.tm2 xdut.tm1 xdut.tm0
   meas tran level find v($line) at=$&tlast
   if level > @vsupval[dc] / 2
     let lines_high = lines_high + 1

@@ -14,7 +14,9 @@ xu8 u8 u9 vss rppd w=0.5u l=41.03u
 xu9 u9 n vss rppd w=0.5u l=41.03u
 .ends core_r10
 
-.subckt core vref t a b vss
+.subckt core vref t a b e8 vss
+
+* e8, Q8's emitter node, is a port for the TC trim's sinks (cell tctrim)
 
 * Every resistor is a series string of one rppd unit segment (w=0.5u l=41.03u), so that the
 * ratios that set V_REF and its slope are unit counts: R2 + 2 R0 = 17 units against R1 = 2.

@@ -473,7 +473,8 @@ def draw_core(layout):
             d.cut("via1", ring_x2 - TIE_WIDTH / 2, channel.track_y("vss"))
 
     # port labels on metal2
-    for net in ("vref", "t", "a", "b"):
+    # e8 is a port for the TC trim's sinks at Q8's node
+    for net in ("vref", "t", "a", "b", "e8"):
         channel = channels[0] if net == "t" else channels[1]
         _, low, high = channel.tracks[net]
         y = channel.track_y(net)

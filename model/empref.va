@@ -6,12 +6,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trimh, cal, hold, eq, cmp, ok);
+module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trimh, cal, hold, eq, cmp, ok,
+                 tc6, tc5, tc4, tc3, tc2, tc1, tc0);
   inout vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trimh, cal, hold, eq, cmp, ok;
+  inout tc6, tc5, tc4, tc3, tc2, tc1, tc0;
   electrical vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trimh, cal, hold, eq, cmp, ok;
+  electrical tc6, tc5, tc4, tc3, tc2, tc1, tc0;
   electrical core, loop, wfilt, zfilt, decision;
 
   // V_REF(T) = v0 + slope (T - T0) + bow (T - T0 - T ln(T/T0)) + curv f(T/T0), at mid code
+  // and TC code 0
   // f is the net base current of the curvature pair, k x g(x; ap, ep) - r g(x; af, ef) with
   // g = x^-a exp(-e (1/x - 1)): the npn13G2 fits of doc/betafit.md, Qc on I_P (PTAT), Qd on I_Z
   parameter real tnom = 300.15;
@@ -53,6 +57,28 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trim
   parameter real cmp_width = 0.01e-3;
   parameter real cmp_tau = 0.5e-6;
 
+  // TC trim: n unit sinks, n the magnitude on tc5..tc0, take current from Q8's node e8 (tc6 low,
+  // V_REF rises) or from Q1's node a (tc6 high, V_REF falls). With x the drop on R1 over VT (the
+  // loop makes it dVBE over VT) and s the sinks' current times R1 over VT:
+  //   sinks at e8:  x = x0 + ln(1 / (1 - s/x)),  Q1 carries x
+  //   sinks at a:   x = x0 - ln(1 / (1 - s/x)),  Q1 carries x - s   (in units of VT / R1)
+  //   V_REF moves by VT (tc_gain (x - x0) + tc_vbe ln(Q1's current / x0))
+  // the drop on R2 + 2 R0 and Q1's own VBE through R3. x0 = tc_x0 + tc_x0_t (T - T0) is dVBE over
+  // VT at code 0, ln 8 and what the core adds to it, fitted to the drop on R1 at code 0.
+  // s = n tc_unit_pos (1 + tc_unit_pos_t (T - T0)) or n tc_unit_neg (1 + tc_unit_neg_t (T - T0)):
+  // each sign's unit, its own copy of I_P with its own drift, against VT / R1. As
+  // VT = VT(T0) T / T0, the shift is (T / T0) S(code), apart from these small temperature terms. Sinks at a feed back, as x falls and their share s/x
+  // grows, so S grows faster than linear towards -63. tc_gain (R2 + 2 R0 over R1, 17 units over
+  // 2) and tc_vbe (1 + (R2 + 2 R0) / R3, 1 + 17/111) are the core's unit counts, not fitted.
+  parameter real tc_gain = 8.5;
+  parameter real tc_vbe = 1.15315315;
+  parameter real tc_x0 = 2.13098457;
+  parameter real tc_x0_t = 3.63719922e-4;
+  parameter real tc_unit_pos = 7.88007655e-3;
+  parameter real tc_unit_neg = 5.82974837e-3;
+  parameter real tc_unit_pos_t = 2.38478918e-4;
+  parameter real tc_unit_neg_t = 3.52537942e-4;
+
   // supply current iq(T) = iq0 + iq1 (T - T0) + iq2 (T - T0)^2 above the run level
   parameter real iq0 = 9.42652e-6;
   parameter real iq1 = 1.98650e-8;
@@ -67,6 +93,8 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trim
 
   real x, tk, f, vref_t, code, vl, rising, direct, gstate;
   real bit4, bit3, bit2, bit1, bit0, bith, calon, holdon, eqon, run, okon;
+  real tcneg, tcmag, x0t, spos, sneg, xpos, xneg, tcshift;
+  integer k;
 
   analog function real smoothstep;
     input level, width;
@@ -97,6 +125,14 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trim
     holdon = smoothstep(V(hold, vss) - 0.5 * vl, line_width);
     eqon = smoothstep(V(eq, vss) - 0.5 * vl, line_width);
     code = 16.0 * bit4 + 8.0 * bit3 + 4.0 * bit2 + 2.0 * bit1 + bit0;
+    // TC code: tc6 high for a negative code, tc5..tc0 its magnitude
+    tcneg = smoothstep(V(tc6, vss) - 0.5 * vl, line_width);
+    tcmag = 32.0 * smoothstep(V(tc5, vss) - 0.5 * vl, line_width)
+      + 16.0 * smoothstep(V(tc4, vss) - 0.5 * vl, line_width)
+      + 8.0 * smoothstep(V(tc3, vss) - 0.5 * vl, line_width)
+      + 4.0 * smoothstep(V(tc2, vss) - 0.5 * vl, line_width)
+      + 2.0 * smoothstep(V(tc1, vss) - 0.5 * vl, line_width)
+      + smoothstep(V(tc0, vss) - 0.5 * vl, line_width);
 
     // supply present, and ok once it is high enough and the logic rail is there
     run = smoothstep(V(vdd, vss) - vdd_run, rail_width);
@@ -110,6 +146,21 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trim
     f = curv_k * (tk / tnom) * base(tk / tnom, curv_ap, curv_ep) - curv_r * base(tk / tnom, curv_af, curv_ef);
     vref_t = v0 + slope * (tk - tnom) + bow * (tk - tnom - tk * ln(tk / tnom)) + curv * f;
 
+    // TC trim. Each branch equation is solved by fixed-point steps from x = tc_x0; a step
+    // shrinks the error by s / (x (x - s)), under 0.2 at full scale, so twelve leave it below
+    // 1e-8. At code 0, s = 0 and both stay at x0, which gives exactly no shift.
+    x0t = tc_x0 + tc_x0_t * (tk - tnom);
+    spos = tcmag * tc_unit_pos * (1.0 + tc_unit_pos_t * (tk - tnom));
+    sneg = tcmag * tc_unit_neg * (1.0 + tc_unit_neg_t * (tk - tnom));
+    xpos = x0t;
+    xneg = x0t;
+    for (k = 0; k < 12; k = k + 1) begin
+      xpos = x0t + ln(1.0 / (1.0 - spos / xpos));
+      xneg = x0t - ln(1.0 / (1.0 - sneg / xneg));
+    end
+    tcshift = $vt * ((1.0 - tcneg) * (tc_gain * (xpos - x0t) + tc_vbe * ln(xpos / x0t))
+      + tcneg * (tc_gain * (xneg - x0t) + tc_vbe * ln((xneg - sneg) / x0t)));
+
     // supply transfer: a2 w'' + a1 w' + w = u, z = tau w', in the normalised time t / tau
     // H = b2/a2 + ((b0 - b2/a2) + (b1 - a1 b2/a2) s) / D(s), so no derivative reaches V_REF
     I(wfilt) <+ gstate * (a2 * tau * ddt(V(zfilt)) + a1 * V(zfilt) + V(wfilt) - (V(vdd, vss) - vdd_nom));
@@ -119,7 +170,7 @@ module empref_va(vdd, vss, vlogic, vref, trim4, trim3, trim2, trim1, trim0, trim
     // the loop's answer to the offset, first order at its own speed
     // Under hold and cal the OTA is cut from V_REF, which ihold keeps at its mid-code level.
     I(loop) <+ gstate * (V(loop) - gain * (1.0 - holdon) * (x - offset) + loop_tau * ddt(V(loop)));
-    V(core) <+ run * (vref_t + V(loop))
+    V(core) <+ run * (vref_t + tcshift + V(loop))
       + direct * (V(vdd, vss) - vdd_nom) + (b0 - direct) * V(wfilt) + (b1 - a1 * direct) * V(zfilt);
     I(vref, vss) <+ (V(vref, vss) - V(core)) / rout;
 

@@ -23,7 +23,23 @@ PSRR_BAND = (10.0, 1e5)
 # the curvature pair's beta fits at hbt typ (doc/betafit.md): Qc on 2 I_P, Qd on 2 I_Z, r = 3
 CURVATURE = {"k": 2.0, "r": 2.9991, "ap": 0.8128, "ep": 2.6249, "af": 0.8625, "ef": 2.7377}
 
-TRANSISTOR_DECKS = ("model_temp", "model_ip", "model_offset", "model_trip")
+# TC trim: the transistors' codes, each swept from 125 C down to -40 C in 5 C steps. The fit takes
+# codes +-32 and +-63 at 25 C, the grid's nearest point to 27 C, and the full-scale codes at -40
+# and 125 C, with the core's drop on R1 at code 0 over the grid; codes +-16 and +-48 judge it.
+TC_CODES = (-63, -48, -32, -16, 0, 16, 32, 48, 63)
+TC_TEMPS = np.arange(-40.0, 126.0, 5.0)
+TC_FIT_TEMP = 25.0
+TC_FIT_POINTS = tuple((code, TC_FIT_TEMP) for code in (-63, -32, 32, 63)) \
+    + tuple((code, temp) for code in (-63, 63) for temp in (-40.0, 125.0))
+TC_CHECK_CODES = (-48, -16, 16, 48)
+# the core's unit counts: R2 + 2 R0 over R1 (17 units over 2), and 1 + (R2 + 2 R0) / R3 (17/111)
+TC_DESIGN = {"tc_gain": 8.5, "tc_vbe": 1.0 + 17.0 / 111.0}
+# fixed-point steps on the branch equation, as in model/empref.va
+TC_STEPS = 12
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+TRANSISTOR_DECKS = ("model_temp", "model_ip", "model_offset", "model_trip", "model_tctrim")
 
 
 class RunError(Exception):
@@ -145,6 +161,28 @@ def offset_model(params, codes):
     return params["offset"] + params["mismatch"] + params["step"] * coarse + params["half"] * half_bit
 
 
+def thermal_voltage(temps_c):
+    return BOLTZMANN * (np.asarray(temps_c, dtype=float) + 273.15) / CHARGE
+
+
+def tctrim_shift(params, code, temps_c):
+    """V_REF's move at a signed TC code against code 0: n unit sinks at Q8's node (code > 0) or at
+    Q1's (code < 0), x the drop on R1 over VT from the branch equation, and V_REF moving by
+    VT (tc_gain (x - x0) + tc_vbe ln(Q1's current / x0))."""
+    kelvin_offset = np.asarray(temps_c, dtype=float) + 273.15 - T0
+    x0 = params["tc_x0"] + params["tc_x0_t"] * kelvin_offset
+    sign = "pos" if code > 0 else "neg"
+    sinks = abs(code) * params[f"tc_unit_{sign}"] * (1.0 + params[f"tc_unit_{sign}_t"] * kelvin_offset)
+    x = x0
+    for _ in range(TC_STEPS):
+        share = sinks / x
+        if np.any(share >= 1.0):
+            raise RunError(f"TC code {code}: the sinks take all of the branch current")
+        x = x0 + np.sign(code) * np.log(1.0 / (1.0 - share))
+    q1 = x if code > 0 else x - sinks
+    return thermal_voltage(temps_c) * (params["tc_gain"] * (x - x0) + params["tc_vbe"] * np.log(q1 / x0))
+
+
 # ---- fits ----
 
 def fit_vref(temps, vref):
@@ -191,6 +229,72 @@ def fit_offset(codes, offsets, mid_offset):
     return params, float(intercept), residual
 
 
+def tctrim_table(run_dir, name, codes, columns):
+    """Rows of temperature, V_REF, code and any more columns at each code over the TC grid, from
+    a single-scale wrdata file."""
+    table = read_table(os.path.join(run_dir, name), columns)
+    if not np.all(np.isfinite(table)):
+        raise RunError(f"{name}: a value is not finite")
+    found = {}
+    for code in sorted(set(np.round(table[:, 2]).astype(int))):
+        rows = table[np.round(table[:, 2]) == code]
+        rows = rows[np.argsort(rows[:, 0])]
+        if len(rows) != len(TC_TEMPS) or not np.allclose(rows[:, 0], TC_TEMPS):
+            raise RunError(f"{name}: code {code} does not run from -40 to 125 C in 5 C steps")
+        found[code] = rows
+    if set(found) != set(codes):
+        raise RunError(f"{name}: codes {sorted(found)}, expected {', '.join(map(str, codes))}")
+    return found
+
+
+def tctrim_transistors(run_dir):
+    """The transistors' V_REF shift against code 0 at each code and temperature, and the drop on
+    R1 at code 0; V_REF must rise with the code at every temperature, or some code's operating
+    point is not the working state."""
+    table = tctrim_table(run_dir, "model_tctrim.txt", TC_CODES, 4)
+    vref = np.array([table[code][:, 1] for code in TC_CODES])
+    falling = np.flatnonzero(np.any(np.diff(vref, axis=0) <= 0, axis=0))
+    if len(falling):
+        index = falling[0]
+        raise RunError(f"model_tctrim.txt: V_REF does not rise with the TC code at {TC_TEMPS[index]:g} C: "
+                       + ", ".join(f"{code}: {vref[row, index]:.5f} V" for row, code in enumerate(TC_CODES)))
+    shifts = {code: table[code][:, 1] - table[0][:, 1] for code in TC_CODES}
+    return shifts, table[0][:, 3]
+
+
+def fit_tctrim(shifts, dvbe):
+    """tc_x0 and its slope from the drop on R1 at code 0, then each sign's unit and its drift by
+    Gauss-Newton on V_REF's shift at the fit points; the largest misfit there, in V."""
+    kelvin_offset = TC_TEMPS + 273.15 - T0
+    x0_t, x0 = np.polyfit(kelvin_offset, dvbe / thermal_voltage(TC_TEMPS), 1)
+    params = dict(TC_DESIGN, tc_x0=float(x0), tc_x0_t=float(x0_t))
+    names = ("tc_unit_pos", "tc_unit_neg", "tc_unit_pos_t", "tc_unit_neg_t")
+    targets = np.array([float(at_points(shifts[code], TC_TEMPS, [temp], "model_tctrim.txt")[0])
+                        for code, temp in TC_FIT_POINTS])
+
+    def residuals(values):
+        trial = dict(params, **dict(zip(names, values)))
+        return np.array([float(tctrim_shift(trial, code, temp)) for code, temp in TC_FIT_POINTS]) - targets
+
+    # a start from the small-code slope, V_REF per unit about VT (tc_gain + tc_vbe / x0) / x0
+    small = thermal_voltage(TC_FIT_TEMP) * (TC_DESIGN["tc_gain"] + TC_DESIGN["tc_vbe"] / x0) / x0
+    values = np.array([shifts[32][TC_TEMPS == TC_FIT_TEMP][0] / 32 / small,
+                       -shifts[-32][TC_TEMPS == TC_FIT_TEMP][0] / 32 / small, 0.0, 0.0])
+    scale = np.array([values[0], values[1], 1e-3, 1e-3])
+    for _ in range(30):
+        base = residuals(values)
+        jacobian = np.column_stack([(residuals(values + delta) - base) / delta[column]
+                                    for column, delta in enumerate(np.diag(1e-6 * scale))])
+        step, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
+        values = values + step
+        if np.all(np.abs(step) < 1e-9 * scale):
+            break
+    else:
+        raise RunError("the TC trim fit did not converge in 30 steps")
+    params.update(zip(names, (float(value) for value in values)))
+    return params, float(np.max(np.abs(residuals(values))))
+
+
 def fit_run(run_dir, with_vref=True):
     """Parameters and the fit's own figures from the transistor files of one run folder."""
     params, figures = {}, {}
@@ -209,6 +313,10 @@ def fit_run(run_dir, with_vref=True):
         freqs, response = transfer(run_dir, "model_psrr.txt")
         fit_response = at_points(response, freqs, FIT_FREQS, "model_psrr.txt")
         params.update(fit_psrr(np.array(FIT_FREQS), fit_response))
+
+        tc_params, residual = fit_tctrim(*tctrim_transistors(run_dir))
+        params.update(tc_params)
+        figures["tctrim_fit_residual_mv"] = 1e3 * residual
 
     # the IP a step either side of mid code: its own offset and the loop's gain to V_REF
     ip = {round(point["code"]): point for point in
@@ -326,7 +434,7 @@ def largest_difference(temps, values, model_temps, model_values):
 
 def compare(run_dir, params, figures):
     """The model's runs against the transistors': V_REF over the 1 C grid, PSRR, the offset at
-    codes the fit never saw, and the supply current."""
+    codes the fit never saw, the supply current, and the TC trim at codes the fit never saw."""
     temps, vref, supply = temperature_sweep(run_dir, "model_temp.txt")
     model_temps, model_vref, model_supply = temperature_sweep(run_dir, "model_va_temp.txt")
     figures["vref_err_mv"] = 1e3 * largest_difference(temps, vref, model_temps, model_vref)
@@ -357,6 +465,20 @@ def compare(run_dir, params, figures):
         errors.append(abs(model_move - rig_move))
         figures[f"offset_code{code}_mv"] = 1e3 * (params["offset"] + model_move)
     figures["offset_err_mv"] = 1e3 * max(errors)
+
+    # The TC trim at codes that the fit never saw, as V_REF's shift against code 0 at the same
+    # temperature, so that code 0's own V_REF, which vref_err_mv judges, does not count twice.
+    shifts, _ = tctrim_transistors(run_dir)
+    model = tctrim_table(run_dir, "model_va_tctrim.txt", TC_CHECK_CODES + (0,), 3)
+    worst = (-1.0, None, None)
+    for code in TC_CHECK_CODES:
+        errors = np.abs(model[code][:, 1] - model[0][:, 1] - shifts[code])
+        index = int(np.argmax(errors))
+        if errors[index] > worst[0]:
+            worst = (float(errors[index]), code, float(TC_TEMPS[index]))
+    figures["tctrim_err_mv"] = 1e3 * worst[0]
+    figures["tctrim_err_code"] = worst[1]
+    figures["tctrim_err_temp_c"] = worst[2]
     return figures
 
 

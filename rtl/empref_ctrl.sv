@@ -2,19 +2,23 @@
 // At every power-up it nulls the OTA's offset by a successive-approximation search over the
 // trim code (five 1 mV bits and a 0.5 mV half bit), with the OTA as the comparator, then closes
 // the loop and holds the code.
+// It also forwards the TC trim code from the chip's non-volatile memory to the analog part,
+// once the loop has settled.
 // Until rst_n and ok are both high, and whenever either falls, it sits in its reset state:
-// loop closed at mid code, ready low.
+// loop closed at mid code, TC code lines low, ready low.
 module empref_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       ok,
   input  logic       cmp,
+  input  logic [6:0] tc,
   output logic [4:0] trim,
   output logic       trimh,
   output logic       cal,
   output logic       hold,
   output logic       eq,
-  output logic       ready
+  output logic       ready,
+  output logic [6:0] tcl
 );
 
   // The loop settles from power-up in about 30 us, and V_REF under ihold in about 10 us;
@@ -120,6 +124,9 @@ module empref_ctrl (
     endcase
   end
 
+  // TC code forwarding: set at the end of settle, cleared with everything else
+  logic tc_fwd;
+
   // state and registered outputs
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
@@ -131,6 +138,7 @@ module empref_ctrl (
       cal       <= 1'b0;
       eq        <= 1'b0;
       ready     <= 1'b0;
+      tc_fwd    <= 1'b0;
     end else begin
       state     <= state_next;
       count     <= count_next;
@@ -141,11 +149,19 @@ module empref_ctrl (
       cal       <= state_next == OPENING || state_next == TRIAL;
       eq        <= state_next == TRIAL && count_next == 6'(TRIAL_CYCLES - 1);
       ready     <= state_next == DONE;
+      if (state == SETTLE && state_next == HOLDING)
+        tc_fwd  <= 1'b1;
     end
   end
 
   // The MSB line is active low, so all lines low is mid code.
   assign trim  = lines[5:1];
   assign trimh = lines[0];
+
+  // TC code lines: tc[6] the sign, tc[5:0] the magnitude, all low code 0. They stay low in the
+  // reset state and through settle, since a code applied while the reference loop comes up can
+  // hold the core in its zero state; from the end of settle they follow tc through one gate,
+  // so that the code can be stepped live after power-up, even with the clock stopped.
+  assign tcl = tc & {7{tc_fwd}};
 
 endmodule

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -178,3 +179,86 @@ def test_gap_across_an_end_counts(tmp_path):
 def test_gap_past_an_end_ignored():
     temps = [-80.0, -60.0] + GRID + [150.0]
     assert boxtc.box_tc(temps, bowl(temps)) == pytest.approx(34.4715, rel=1e-4)
+
+
+# ---- pairs FILE FIGURE, each file in $SIGNOFF_DIR ----
+
+def run_pairs(folder, *args):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(TOOL), *args], capture_output=True, text=True,
+                          env=env, cwd=folder.parent)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in stdout.splitlines())}
+
+
+def test_no_arguments_reads_tc_txt_in_signoff_dir(tmp_path):
+    write(tmp_path, TEMPS, parabola(1e-6))
+    result = run_pairs(tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.startswith("tc_ppm = ")
+    assert figures(result.stdout) == {"tc_ppm": pytest.approx(PARABOLA_TC, rel=1e-4)}
+
+
+def test_pairs_each_figure_from_its_file(tmp_path):
+    # the parabola's 34.4412 ppm/C and the line's 16.6667 ppm/C, in the order given
+    write(tmp_path, TEMPS, parabola(1e-6), name="tc_trimmed.txt")
+    write(tmp_path, GRID, line(GRID), name="tc.txt")
+    result = run_pairs(tmp_path, "tc_trimmed.txt", "tc_trimmed_ppm", "tc.txt", "tc_ppm")
+    assert result.returncode == 0
+    assert [entry.split("=")[0].strip() for entry in result.stdout.splitlines()] == \
+        ["tc_trimmed_ppm", "tc_ppm"]
+    assert figures(result.stdout) == {"tc_trimmed_ppm": pytest.approx(PARABOLA_TC, rel=1e-4),
+                                      "tc_ppm": pytest.approx(16.6667, rel=1e-4)}
+
+
+def test_pair_files_are_relative_to_signoff_dir(tmp_path):
+    # a file of the same name where the tool starts is not read
+    (tmp_path / "run").mkdir()
+    write(tmp_path / "run", TEMPS, parabola(1e-6), name="tc_trimmed.txt")
+    write(tmp_path, GRID, line(GRID), name="tc_trimmed.txt")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    result = subprocess.run([sys.executable, str(TOOL), "tc_trimmed.txt", "tc_trimmed_ppm"],
+                            capture_output=True, text=True, env=env, cwd=tmp_path)
+    assert result.returncode == 0
+    assert figures(result.stdout) == {"tc_trimmed_ppm": pytest.approx(PARABOLA_TC, rel=1e-4)}
+
+
+def test_pair_missing_file_fails(tmp_path):
+    write(tmp_path, TEMPS, parabola(1e-6), name="tc.txt")
+    result = run_pairs(tmp_path, "tc.txt", "tc_ppm", "tc_trimmed.txt", "tc_trimmed_ppm")
+    assert result.returncode != 0
+    assert "tc_trimmed_ppm" not in result.stdout
+    assert "tc_trimmed_ppm" in result.stderr and "tc_trimmed.txt" in result.stderr
+
+
+def test_pair_bad_file_fails(tmp_path):
+    write(tmp_path, TEMPS[1:], parabola(1e-6)[1:], name="tc_trimmed.txt")
+    result = run_pairs(tmp_path, "tc_trimmed.txt", "tc_trimmed_ppm")
+    assert result.returncode != 0
+    assert "tc_trimmed_ppm" not in result.stdout
+    assert "sweep covers" in result.stderr
+
+
+def test_pair_garbled_file_fails(tmp_path):
+    path = write(tmp_path, TEMPS, parabola(1e-6), name="tc_trimmed.txt")
+    path.write_text(path.read_text().replace("e+00", "e+0x", 1))
+    result = run_pairs(tmp_path, "tc_trimmed.txt", "tc_trimmed_ppm")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+@pytest.mark.parametrize("args", [
+    ("tc_trimmed.txt", "tc_trimmed_ppm", "tc.txt"),
+    ("tc_trimmed.txt", "tc ppm"),
+    ("tc_trimmed.txt", "1ppm"),
+    ("tc_trimmed.txt", "tc_ppm", "tc.txt", "tc_ppm"),
+])
+def test_malformed_pairs_fail(tmp_path, args):
+    write(tmp_path, TEMPS, parabola(1e-6), name="tc_trimmed.txt")
+    write(tmp_path, TEMPS, parabola(1e-6), name="tc.txt")
+    result = run_pairs(tmp_path, *args)
+    assert result.returncode != 0
+    assert result.stdout == ""

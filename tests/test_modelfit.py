@@ -137,7 +137,7 @@ vhold hold 0 1.2
 veq eq 0 0
 rcmp cmp 0 1meg
 rok ok 0 1meg
-ndut vdd 0 vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eq cmp ok empref_fit
+ndut vdd 0 vlogic vref trim4 trim3 trim2 trim1 trim0 trimh cal hold eq cmp ok 0 0 0 0 0 0 0 empref_fit
 .control
 foreach bit 0 1
   alterparam half_bit = $bit
@@ -266,14 +266,14 @@ def test_waves_missing_or_garbled_fail(tmp_path):
         logicbench.read_waves(str(tmp_path / "logic_case.txt"))
 
 
-RESET_LOG = "ready at 153000 ns\nreset_ready_ns = 153000\nreset_code = 43\nreset_null = 43\nreset_unknowns = 0\n"
+RESET_LOG = "ready at 153000 ns\nreset_ready_ns = 153000\nreset_code = 43\nreset_null = 43\nreset_tc_failures = 0\nreset_unknowns = 0\n"
 
 
 def test_reset_test_output_read():
-    assert logicbench.read_reset(0, RESET_LOG) == (0, [], [])
+    assert logicbench.read_reset(0, RESET_LOG) == (0, [], [], [])
 
     text = "unknown output trimh: x at 2000 ns\n" + RESET_LOG.replace("reset_unknowns = 0", "reset_unknowns = 1")
-    assert logicbench.read_reset(0, text) == (1, ["unknown output trimh: x at 2000 ns"], [])
+    assert logicbench.read_reset(0, text) == (1, ["unknown output trimh: x at 2000 ns"], [], [])
 
     text = RESET_LOG.replace("reset_code = 43", "reset_code = 0").replace("= 153000", "= 0")
     assert logicbench.read_reset(0, text)[2] == ["ready not reached", "ended on code 0, expected 43"]

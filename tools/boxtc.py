@@ -2,9 +2,16 @@
 """Box-method temperature coefficient of V_REF over -40 to 125 C, from a temperature sweep.
 
 TC = (Vmax - Vmin) / (Vcentre * 165 C) * 1e6 in ppm/C, where Vcentre = (Vmax + Vmin) / 2.
+
+    boxtc.py                      $SIGNOFF_DIR/tc.txt, printed as tc_ppm
+    boxtc.py FILE                 FILE as given, printed as tc_ppm
+    boxtc.py FILE FIGURE ...      each FILE in $SIGNOFF_DIR, printed as its FIGURE
+
+Any file missing or unreadable, or any sweep that does not cover the range, exits non-zero.
 """
 
 import os
+import re
 import sys
 
 T_LOW = -40.0
@@ -77,16 +84,47 @@ def box_tc(temps, volts):
     return (top - bottom) / (centre * (T_HIGH - T_LOW)) * 1e6
 
 
+FIGURE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+
+
+def jobs(args):
+    """(path, figure) for each sweep the arguments name."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not args:
+        return [(os.path.join(folder, "tc.txt"), "tc_ppm")]
+    if len(args) == 1:
+        return [(args[0], "tc_ppm")]
+    if len(args) % 2:
+        raise SweepError("arguments are pairs FILE FIGURE, got an odd number")
+    pairs = [(os.path.join(folder, path), figure) for path, figure in zip(args[::2], args[1::2])]
+    figures = [figure for _, figure in pairs]
+    for figure in figures:
+        if not FIGURE_NAME.match(figure):
+            raise SweepError(f"not a figure's name: {figure!r}")
+    if len(set(figures)) != len(figures):
+        raise SweepError("a figure is named twice")
+    return pairs
+
+
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tc.txt")
     try:
-        temps, volts = read_sweep(path)
-        tc = box_tc(temps, volts)
+        todo = jobs(argv[1:])
     except SweepError as error:
         print(f"boxtc: {error}", file=sys.stderr)
-        return 1
-    print(f"tc_ppm = {tc:.4f}")
-    return 0
+        return 2
+    # a pair's message names its figure; a lone sweep's reads as it always has
+    named = len(argv) > 2
+    failed = False
+    for path, figure in todo:
+        try:
+            temps, volts = read_sweep(path)
+            tc = box_tc(temps, volts)
+        except SweepError as error:
+            print(f"boxtc: {figure + ': ' if named else ''}{error}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"{figure} = {tc:.4f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

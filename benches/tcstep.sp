@@ -1,0 +1,92 @@
+* empref TC trim step: V_REF at 27 C for every TC code from -63 to +63, and for codes -63, 0 and
+* +63 at -40 and 125 C, at the corner's process and supply
+* A transient in this rig, from code 0 with the lines stepped to a full-scale code, stalled the
+* time step in the HBT model as the level shifters flipped, at every setting tried that was not
+* a lottery (doc/failures.md); the settled transients at codes -63 and +63 are bench startup's.
+* tools/tcstep.py reads the files written here and prints the rows' figures.
+.include $ROOT/benches/static.inc
+
+* At large negative codes a second state exists, with node a held below b and V_REF near 0.74 V
+* (design review R2), into which an operating point started from zero fell at codes -56 to -63.
+* Every operating point here therefore starts from V_REF near its working value. Each
+* temperature sweep's 27 C point is compared with the operating point at the same code.
+.nodeset v(vref)=1.2
+
+.control
+option temp=27
+
+* Each code is its own operating point. A step of the code flips level shifters, from which
+* neither a dc sweep nor Newton from the last solution converged, so each point is solved from
+* scratch with gmin stepping. The direct Newton attempt first never converged here, and at
+* fast_hot and code -63 it left the operating point failing altogether, so it is skipped. KLU
+* took 40% less CPU than Sparse with V_REF equal within 1 nV, but failed four operating points at
+* fast_hot, where Sparse failed none.
+option noopiter
+let vl = @vlog[dc]
+set vl = $&vl
+
+
+* the full-scale codes and code 0 over temperature, each in one sweep from 125 C down to -40 C in
+* 1 C steps, every point from its solved neighbour. A sweep's first point is solved from scratch:
+* at 27 C it failed at fast_hot and code -63 where a plain operating point converged, and from
+* scratch at -40 C the tc bench's sweep fails at slow_cold.
+foreach code -63 0 63
+  let mag = abs($code)
+  let b = ($code lt 0) * $vl
+  alter vtc6 dc = $&b
+  let b = (floor((mag + 0.5) / 32) - 2 * floor((mag + 0.5) / 64)) * $vl
+  alter vtc5 dc = $&b
+  let b = (floor((mag + 0.5) / 16) - 2 * floor((mag + 0.5) / 32)) * $vl
+  alter vtc4 dc = $&b
+  let b = (floor((mag + 0.5) / 8) - 2 * floor((mag + 0.5) / 16)) * $vl
+  alter vtc3 dc = $&b
+  let b = (floor((mag + 0.5) / 4) - 2 * floor((mag + 0.5) / 8)) * $vl
+  alter vtc2 dc = $&b
+  let b = (floor((mag + 0.5) / 2) - 2 * floor((mag + 0.5) / 4)) * $vl
+  alter vtc1 dc = $&b
+  let b = (floor(mag + 0.5) - 2 * floor((mag + 0.5) / 2)) * $vl
+  alter vtc0 dc = $&b
+  dc temp 125 -40 -1
+  set sweep = $curplot
+  setplot const
+  let tccode = $code
+  let temp = -40
+  let vref = {$sweep}.vref[165]
+  let from27 = {$sweep}.vref[98]
+  print tccode temp vref from27 >> tcstep_temps.txt
+  let temp = 125
+  let vref = {$sweep}.vref[0]
+  print tccode temp vref from27 >> tcstep_temps.txt
+  destroy all
+end
+
+* Each code is its own operating point, solved from scratch as above.
+let start = -63
+set code = $&start
+while $code lt 64
+  let mag = abs($code)
+  let b = ($code lt 0) * $vl
+  alter vtc6 dc = $&b
+  let b = (floor((mag + 0.5) / 32) - 2 * floor((mag + 0.5) / 64)) * $vl
+  alter vtc5 dc = $&b
+  let b = (floor((mag + 0.5) / 16) - 2 * floor((mag + 0.5) / 32)) * $vl
+  alter vtc4 dc = $&b
+  let b = (floor((mag + 0.5) / 8) - 2 * floor((mag + 0.5) / 16)) * $vl
+  alter vtc3 dc = $&b
+  let b = (floor((mag + 0.5) / 4) - 2 * floor((mag + 0.5) / 8)) * $vl
+  alter vtc2 dc = $&b
+  let b = (floor((mag + 0.5) / 2) - 2 * floor((mag + 0.5) / 4)) * $vl
+  alter vtc1 dc = $&b
+  let b = (floor(mag + 0.5) - 2 * floor((mag + 0.5) / 2)) * $vl
+  alter vtc0 dc = $&b
+  op
+  let tccode = $code
+  let vref = v(vref)
+  print tccode vref >> tcstep_codes.txt
+
+  let next = $code + 1
+  set code = $&next
+  destroy all
+end
+
+.endc

@@ -7,7 +7,8 @@ compensated exponentially: the base current of an npn13G2 fed a PTAT current goe
 core's output resistor, with a flat-fed twin that takes the term's slope back out, so the hbt
 corners change only its size. A SystemVerilog controller
 runs a six-trial offset search (five 1 mV bits and a 0.5 mV half bit) from a 1 MHz clock on a
-1.2 V logic rail, through level shifters.
+1.2 V logic rail, through level shifters. Beyond the specification, a seven-bit TC trim set once
+at test at 27 C takes out the PTAT error of each part's HBT mismatch (`doc/tctrim.md`).
 
 Everything here is transistor level in ngspice, from hand-written SPICE subcircuits in `cells/`,
 with the controller compiled by Verilator into ngspice's d_cosim. The bipolar core and the OTA's
@@ -42,6 +43,7 @@ The integrator's view is `doc/datasheet.md`.
 | curv | Qc and Qd at the same density; the sink and source mirrors of their base currents (gains 41 and 61 from `make betafit`); a power-up preset fed from a copy of pb |
 | ota_pair | sg13_hv PMOS input pair, 20 um2 a device, with dummies |
 | trimdac | binary unit sinks on the OTA load from a reference of I_Z less a share of I_P, so the step follows gm1: 1 mV steps from -16 to +15 mV, a 0.5 mV half bit, and a quarter step during cal |
+| tctrim | the TC trim: 63 binary unit sinks copied from I_P (less a flat share of I_Z) that take current from Q8 (positive codes) or Q1 (negative codes), a PTAT shift of V_REF of about 0.87 mV a code; nothing at code 0 |
 | ota | two-stage Miller OTA holding ota_pair and trimdac; Cc and Rz hang from vref |
 | calsw | input, output and hold switches, ihold and its twin isink |
 | bias | beta multiplier for I_P (PTAT) and a VBE/R share for I_Z (flat), four gate rails; a PMOS diode holds its HBT's collector under vdd on a slow ramp |
@@ -178,6 +180,12 @@ The project's own rows, from the design reviews:
 | lu_b | 0 violations | 0 (worst 2.1 um from a tie) | met | rules, drawn core and pair | GDS |
 | wide_metal_spacing | 0 violations | 0 | met | rules, drawn core and pair | GDS |
 | model_offset | <= 0.25 mV | 0.051 mV | met | model, tt, codes 16 and 49 | model against extracted pair |
+
+The TC trim's rows (`doc/tctrim.md`), beyond the specification, whose rows keep TC code 0:
+
+| row | limit | value (worst) | status | run | netlist |
+|---|---|---|---|---|---|
+TCROWS
 
 Four planted faults are caught in CI's signoff run: a trim DAC LSB drawn as two units
 (`tests/faults/trim_lsb_double.patch`, by trim_bits: 0.91 to 0.93 LSB), the trim DAC's unit

@@ -7,6 +7,9 @@ comparator, then closes the loop and holds the code. The code counts half steps:
 sits in its reset state, with cal, hold and eq low, every trim line low (mid code, 0 mV) and ready
 low. The loop is then closed and V_REF regulated, only uncalibrated.
 
+It also forwards the seven-bit TC trim code, which the chip drives from its non-volatile memory,
+to the analog part, but only once the loop has settled (see TC code below).
+
 ## Pins
 
 | pin | dir | meaning |
@@ -21,6 +24,8 @@ low. The loop is then closed and V_REF regulated, only uncalibrated.
 | hold | out | ihold into V_REF |
 | eq | out | out1 shorted to the load's diode node |
 | ready | out | search done, code held |
+| tc[6:0] | in | TC trim code from the chip's non-volatile memory: tc[6] the sign, tc[5:0] the magnitude, all low code 0 |
+| tcl[6:0] | out | the TC code to the analog part: low in the reset state and through settle, tc from the end of settle on |
 
 The code is C = {~trim4, trim3, trim2, trim1, trim0, trimh}, so all lines low is C = 32. Each
 step of C moves the OTA's offset by about 0.5 mV, and C = 33 sets the half bit alone.
@@ -30,20 +35,34 @@ flops. A supply cycle of the analog part with the clock stopped is therefore nev
 falls with ok, and a new search runs once the clock returns. cmp passes two flops too. The flops
 that hold the code store the trim lines themselves, so an all-zero start is the reset state.
 
+## TC code
+
+tcl = tc AND tc_fwd, bit by bit: one flop, tc_fwd, and one AND gate per line. tc_fwd is cleared
+with every other flop, asynchronously by rst_n or ok falling, and set at the clock edge that ends
+settle (settle to hold, the edge at which hold rises); it stays set through the search and ready.
+So tcl is all low in the reset state, through the two start flops and the 40 settle cycles, and
+low at once when ok or rst_n falls, with no clock edge, exactly as the offset code lines are
+cleared. The reason is the loop's zero state: a TC code applied while the reference loop comes up
+can hold the core there. From the end of settle on, tcl follows tc through the gate alone, with
+no flop in the way, so that a test program can step the code live after power-up, even with the
+clock stopped. tc is not synchronised; it is held static by the memory, or stepped by the test
+program, and a step reaches tcl within the gate's delay.
+
 ## Sequence
 
 | step | cycles | lines high | what happens |
 |---|---|---|---|
-| settle | 40 | none | bias, core and loop settle at mid code |
-| hold | 4 | hold | ihold, about the core's current, enters V_REF |
+| settle | 40 | none | bias, core and loop settle at mid code, TC code lines low |
+| hold | 4 | hold, tcl = tc | ihold, about the core's current, enters V_REF; the TC code is forwarded from here on |
 | open | 24 | hold, cal | V_REF settles under ihold before the first trial |
 | trial, bits 5 to 0 | 6 x 6 | hold, cal; eq in the first cycle | the trial bit is set with out1 equalised; at the sixth edge it is cleared if cmp is high |
 | close | 8 | hold | the loop closes at the core's operating point |
 | release | 32 | none | the OTA takes the whole core current again |
 | ready | | ready | the code is held until ok or rst_n falls |
 
-With the two start flops that is 146 cycles from ok to ready. The settle and open steps are
-longer than first planned (16 and 8): in the whole circuit the loop needs about 30 us from
+The TC code lines follow tc from the hold step on, through ready. With the two start flops that
+is 146 cycles from ok to ready, and 42 cycles from ok to the TC code. The settle and open steps
+are longer than first planned (16 and 8): in the whole circuit the loop needs about 30 us from
 power-up, and V_REF drifts for about 10 us after hold while it settles under ihold. That drift
 reaches the diode node through Cc, and at 8 cycles the first trial of the five-bit search saw it
 as about 0.5 mV of offset and picked the code one step under a null at mid code (bench calnom,
@@ -89,27 +108,50 @@ names each failed case with its reasons.
 The same command then runs the reset test in Icarus (`benches/logic_reset_tb.sv`,
 `benches/logic_reset.sh`). It starts with every input and flop unknown, applies rst_n and ok low
 with the clock still unknown, releases them between clock edges, and checks every output bit,
-trimh included, after reset and at each clock cycle through a whole six-trial search to ready.
-logic.reset_unknowns counts the unknown bits. Its comparator is high above C = 43, so the search
-must reach ready within 160 cycles and end on 43. If it does not, the bench counts the failed case
-reset_search in logic.failures.
+trimh and tcl included, after reset and at each clock cycle through a whole six-trial search to
+ready. logic.reset_unknowns counts the unknown bits. Its comparator is high above C = 43, so the
+search must reach ready within 160 cycles and end on 43. If it does not, the bench counts the
+failed case reset_search in logic.failures. The same test checks the TC code lines at 218 points:
+low in reset, with the code from the memory still unknown and then 1010011; low at every cycle
+until hold rises at the end of settle, and equal to tc at every cycle after it; with the clock then
+stopped, stepped live to 0101100, low at once when ok falls, low while ok is back and the clock
+still stopped, and after the clock returns low through the second settle and tc again from its
+end. It prints the count of failed checks as reset_tc_failures, and the script fails unless it is
+0, so that bench logic fails with it.
 
 **Bench flow** (`flow/run.sh`) takes the controller through the kit's stock OpenROAD flow
 (`flow/config.mk`, `flow/constraint.sdc`): repair at the slow and fast corners, a 5% derate on
-cells and nets, the clock at the bench's 1 MHz. rst_n, ok and cmp are asynchronous, so they keep a
-10 ns bound and no hold check. The script counts detailed routing's violations and the antenna
-violations of the final layout, then times the routed design with its SPEF in one OpenROAD
-session for each corner, with that corner's Liberty alone. `make flow` runs it by hand into
-build/flowrun.
+cells and nets, the clock at the bench's 1 MHz. rst_n, ok, cmp and tc[6:0] are asynchronous, so
+they keep a 10 ns bound and no hold check; that bound, less the 2 ns input and output delays, also
+covers the combinational path from tc through its AND gate to tcl. The script counts detailed
+routing's violations and the antenna violations of the final layout, then times the routed
+design with its SPEF in one OpenROAD session for each corner, with that corner's Liberty alone.
+`make flow` runs it by hand into build/flowrun.
 
-With the six-bit code, bench flow placed and routed the controller as 222 cells before fill
-(3,322 um2) on a 113.3 x 113.3 um die. Detailed routing and the antenna check found no
-violation, and the worst slack was 0.384 ns at the slow corner and 0.135 ns at the fast one.
+With the TC code lines, bench flow placed and routed the controller as 231 cells before fill
+(3,377 um2, against 222 cells and 3,322 um2 without them) on a 112.5 x 112.5 um die. Detailed
+routing and the antenna check found no violation, and the worst slack was 0.385 ns at the slow
+corner and 0.135 ns at the fast one. The path from tc to tcl, one AND gate between the flow's
+input and output buffers, arrives at 2.40 ns at the slow corner against the 8.00 ns it is given.
 
 ## Simulation
 
 `make ctrl` compiles the controller with its wrapper `rtl/empref_ctrl_cosim.sv` through ngspice's
-vlnggen into `build/ctrl/empref_ctrl_cosim.so`. The wrapper has one input vector
-{cmp, ok, rst_n, clk} and one output vector {ready, eq, hold, cal, trim[4:0], trimh}. d_cosim
-lists a vector's nodes MSB first. `tests/test_ctrl.py` drives the built library alone in ngspice
-and cycles ok with the clock stopped.
+vlnggen into `build/ctrl/empref_ctrl_cosim.so`. Verilator's port ordering is only safe with one
+input and one output vector, so the wrapper has the input vector din[10:0] =
+{tc[6:0], cmp, ok, rst_n, clk} and the output vector dout[16:0] =
+{tcl[6:0], ready, eq, hold, cal, trim[4:0], trimh}. d_cosim lists a vector's nodes MSB first:
+
+    actrl [dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0 dcmp dok drst dclk]
+    + [dtl6 dtl5 dtl4 dtl3 dtl2 dtl1 dtl0 dready deq dhold dcal dt4 dt3 dt2 dt1 dt0 dth] empref_ctrl
+
+Bench logic holds tc at code 0 and brings tcl out to nodes tcl6 to tcl0.
+
+**Bench ctrl** (`tests/cases/ctrl_ok_cycle.sp`) drives the built library alone in ngspice and
+cycles ok with the clock stopped; `tests/test_ctrl.py` reads the same run. Its TC code is 1010011
+(83) and is stepped with the clock stopped at 175 us to 0101100 (44), so every line is seen high
+and low. ctrl.ok_cycle_failures counts the failed conditions out of seven: ready up before the
+clock stops; ready and trim4 cleared with ok and nothing back before the clock returns; hold
+raised again and ready again on time after it does; and for the TC code lines, low in reset and in
+the last half cycle of each settle, tc in the first cycle after each settle, at ready and after the
+live step, and low 0.1 us after ok falls and still low just before the clock returns.

@@ -29,10 +29,13 @@ The analog part (cell `empref`, `cells/empref.spice`):
 | eq | input | vlogic | | equalises the OTA's first stage at the start of a trial |
 | cmp | output | vlogic | | the OTA's decision during cal |
 | ok | output | vlogic | | the bias runs, vdd is high enough and V_REF is up |
+| tc6 to tc0 | input | vlogic | | the TC trim code from the controller: tc6 the sign, tc5 to tc0 the magnitude, all low is code 0 (untrimmed) |
 
 The controller (`rtl/empref_ctrl.sv`, on vlogic) adds clk (1 MHz), rst_n (asynchronous, active
-low) and ready (search done, code held). Its trim, trimh, cal, hold and eq outputs and its ok
-and cmp inputs connect to the pins of the same name. `doc/controller.md` has its sequence.
+low) and ready (search done, code held), and takes the TC code tc[6:0] from the chip's
+non-volatile memory, which it forwards on tcl[6:0] to the pins tc6 to tc0 from the end of its
+settle state. Its trim, trimh, cal, hold and eq outputs and its ok and cmp inputs connect to the
+pins of the same name. `doc/controller.md` has its sequence.
 
 ## Operating conditions
 
@@ -164,7 +167,41 @@ simulator and one failed its own operating-point check), against 5.3 ppm/C for t
 The error is PTAT, from the core's HBT mismatch, about 2.8 ppm/C for each mV of V_REF off
 nominal at 27 C (`doc/calibrated_tc.md`). Two of the four miss the specification's 25 ppm/C, so
 the specification's TC holds for the nominal part at each corner, not for each part after
-calibration.
+calibration. The TC trim (below) takes that PTAT error out at test.
+
+## TC trim
+
+A one-temperature PTAT trim at test, beyond the specification: every row of the specification
+is held at TC code 0 (`doc/tctrim.md`).
+
+- **Pins.** tc[6:0] into the controller, from the chip's non-volatile memory: tc6 the sign,
+  tc5 to tc0 the magnitude, all low code 0. The controller forwards the code from the end of its
+  settle state and clears it whenever ok or rst_n falls, since a large negative code applied while
+  the loop comes up can hold the core in a second state near 0.74 V. While vlogic is absent the
+  lines are forced low and the part runs untrimmed.
+- **What it does.** Sinks copied from I_P take a fraction of the core's branch current from Q8
+  (positive codes, V_REF up) or from Q1 (negative codes, V_REF down); the shift of V_REF is PTAT,
+  so setting V_REF to its target at 27 C also takes out a PTAT tilt over temperature.
+- **Steps and range** (bench tcstep, operating points at 27 C, extracted core): least step
+  0.71 mV and largest 1.13 mV over codes -63 to +63 at every corner, +54 to +55 mV at code +63
+  and -54 to -58 mV at code -63; the full-scale shift at -40 and 125 C is within 2.4% of its
+  27 C value times T / 300.15 K.
+- **Test program.** Power the part up at 27 C and let it calibrate, then search the code: from
+  V_REF at code 0, the first code is (1.20029 V - V_REF) over 0.87 mV (up) or 0.89 mV (down),
+  clamped to -63 to +63; step the code one at a time towards the target until V_REF passes it,
+  and keep the nearer of the last two codes. The target, 1.20029 V, is V_REF at the code at which
+  the typical part's box TC is least. Write the code to the chip's memory.
+- **Trimmed TC.** At the corners (bench tc, no mismatch): TRIMMED_CORNERS. Over 20 mismatch
+  samples at tt (bench offset): TRIMMED_SAMPLES.
+- **Start-up and supply current at full-scale code** (bench startup, codes -63 and +63, every
+  corner): start-up 146.2 to 147.5 us, supply current 7.39 to 12.97 uA after calibration.
+- **Floor.** A flat error at 27 C becomes a tilt of 0.55 of its size over -40 to 125 C once the
+  PTAT trim cancels it: half a TC step (0.44 mV) leaves about 1.2 ppm/C, the offset search's
+  residual (up to 0.25 mV at the OTA's inputs, about 4 mV at V_REF) up to about 11 ppm/C, and the
+  offset DAC's step drift (0.56% over temperature) about 0.3 mV for each code from mid.
+- **Power-up at another temperature.** Not yet recorded: a part powered up at -40 or 125 C may end
+  one offset code away from its 27 C code, which moves V_REF by about 8 mV flat (listed in the
+  known limits).
 
 ## Temperature, supply and frequency
 
@@ -263,6 +300,8 @@ These are open and listed in `signoff/pending`:
 | item | what is open |
 |---|---|
 | vref_sigma (stretch, out of reach) | 12.5 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of 14da850). The residual of the six-trial search, 0.14 mV sigma, gives about 2.2 mV of it, and the core's HBT mismatch the rest. |
-| calibrated_tc | the TC of calibrated mismatch samples is 16.7 to 44.9 ppm/C, two of the four that gave a value above 25 ppm/C (make calibrated-tc, commit 3cdb276) |
+| tc_trim_power_up_record | the TC trim is found at 27 C; how often a power-up at -40 or 125 C ends on another offset code than at 27 C, which moves V_REF by about 8 mV flat, is not yet recorded |
+| tcstep_transient | bench tcstep's operating points are checked against settled transients from bench startup at codes -63 and +63 (at tt within 1 uV), not in tcstep's own rig, where every transient stalled the simulator |
+| idd_peak | 53.8 uA at slow_cold against the project's own 50 uA since the TC trim was added (48.4 uA before), in the power-up kick at 8.3 to 9.3 us of the 10 us ramp; the cause is not yet isolated, and the lead is the load of the trim's reference stacks on the pb rail |
 
-Noise was not simulated. V_REF is unbuffered and has no trim of its own.
+Noise was not simulated. V_REF is unbuffered.

@@ -208,6 +208,59 @@ block testbenches at the typical corner unless the entry says otherwise.
   core-minutes, so the item is closed. The stalls still bound the tolerances of the power-up
   decks, and every deck or cell that changes needs its power-up benches run whole again.
 
+## TC trim
+
+- **One unit for both signs.** The first cell had one bank of 4.5 nA units steered to Q8's node
+  or node a. At node a the steps grew from 0.93 mV at code -1 to 1.53 mV at code -54, over the
+  1.5 mV of tc_trim_step_max, and an operating point from scratch at codes -56 to -63 found a
+  second state, node a held below b and V_REF near 0.74 V (the state of design review R2), which
+  a transient from code 0 does not reach (1.1215 V at code -63). The sign now picks the unit
+  reference, and a negative unit is about three quarters of a positive one (bench tcstep, tt).
+  With 0.85 of it the operating points at codes -58 to -63 still found only the low state.
+- **The full-scale shift fell short of PTAT.** With the units a pure share of I_P, the shift at
+  codes -63 and +63 was 5.2% and 3.6% above its 27 C value times T / 300.15 K at -40 C, and 4.2%
+  and 2.5% below at 125 C (tcstep, tt): the units rose more slowly with temperature than the
+  core's branch current. A flat share of I_Z taken from the units' diode steepens their law; a
+  third of the net current overcorrected (-4.8% and +7.7% at code -63), a sixth to a quarter is
+  drawn (scratch copies of tcstep's rig, tt, extracted core).
+- **The flat share broke the static rig's operating points.** Drawn as 24 nz units in series,
+  it left 23 nodes between devices that are off until the bias is up, and the operating point
+  from scratch of benches psrr (slow_cold) and corevref (fast_hot) failed gmin and source
+  stepping, where they had converged without the cell. Six narrow devices (w=0.5u l=4u) of the
+  same ratio converge (scratch copies of both decks).
+- **The direct Newton attempt of an operating point.** With the TC trim in the circuit the
+  operating point from scratch failed altogether (gmin and source stepping and the transient op)
+  in bench loop and biasloop at tt and corevref at fast_hot, and at code -63 at fast_hot in bench
+  tcstep, where the same point converged when the direct Newton attempt was skipped. Every
+  configuration now runs with `noopiter`: each operating point from scratch goes straight to
+  gmin stepping (scratch copies of the three decks: pm 86.81 deg at tt as before).
+- **No dc sweep over the code.** A dc sweep of a source that sets the code's lines needed gmin
+  stepping at nearly every point and took 4 to 28 s a point: each change of code flips level
+  shifters, and Newton from the last solution did not converge across the flip. Each code is now
+  its own operating point from scratch (about 3 s at tt), with the direct Newton attempt, which
+  never converged, skipped (`option noopiter`, 30% less CPU than the default).
+- **A temperature sweep starts from the last solution.** In bench tcstep a dc temperature sweep
+  run after a transient, or after the operating points with `noopiter`, started from that
+  solution and settled at 1.236 or 1.256 V at code 0 against 1.1994 V. Each code's sweeps now
+  follow its own operating point, and each sweep's 27 C point is compared with it (row
+  tc_trim_sweep_start).
+- **The power-up's peak supply current rose over its own limit.** With the cell in the circuit, idd_peak
+  at slow_cold read 53.8 uA (48.4 before) at code 0, in the kick at 8.3 to 9.3 us of the 10 us
+  ramp, while every TC line is still low. The cause is not yet isolated. The nz stack's load cut
+  from about 1 pF to 0.06 pF (six narrow devices, entry above) left it at 53.8 uA, so the lead is
+  the 32 pb units (about 1.3 pF) that the reference stacks hang on the pb rail. Attempt 1: the units' dump switches removed (a
+  scratch copy, bench startup at slow_cold); the run stalled in the HBT model at 11.2 us and gave
+  no figure, so the dumps stay. The lead is fewer, shorter stacks (a ratio of 1/3 or 1/4 of I_P
+  takes 3 or 4 units, not 14 or 18), with the flat share reworked to keep the shift PTAT. Listed
+  in signoff/pending.
+- **No transient in the static rig.** A transient from code 0's operating point with the lines
+  stepped to a full-scale code stalled the time step in the HBT model (bias q1 or a core unit) as
+  the level shifters flipped: at the rig's reltol=1e-4 with edges of 10 ns, 20 ns, 100 ns, 1 us
+  and 5 us (one passed at 5 us, then failed after a cell change), with method=trap, and with KLU
+  at 1e-4, 3e-4 (passing only at one code and edge) and 5e-4. The settled transients at codes
+  -63 and +63 are bench startup's power-ups, which agree with tcstep's operating points at tt
+  within 1 uV (doc/tctrim.md).
+
 ## Stretch rows
 
 - **V_REF sigma after calibration misses the 4 mV stretch (attempts 1 to 3).**

@@ -138,6 +138,22 @@ the same at every temperature. The transistors' V_REF of the same fit run
 method at 3.3 V. The model's TC is 0.34 ppm/C lower, 0.067 mV over the 165 C box, and no point
 of its curve is more than 0.213 mV (vref_err_mv) from the transistors'.
 
+## TC trim
+
+The model takes the seven TC lines (tc6 the sign, tc5 to tc0 the magnitude) and adds the trim's
+shift to V_REF. With x the drop on R1 over VT at code 0 plus the trim's change of dVBE, and s the
+sinks' current times R1 over VT, sinks at e8 give x = x0 + ln(1/(1 - s/x)) and sinks at a give
+x = x0 - ln(1/(1 - s/x)); V_REF moves by VT (tc_gain (x - x0) + tc_vbe ln(Q1's current / x0)),
+with tc_gain = 17/2 and tc_vbe = 1 + 17/111 from the core's unit counts. Bench model fits x0 and
+each sign's unit and its drift from bench model_tctrim's transistor sweeps at codes -63, -32, 0, 32
+and 63 (27 C, and the full-scale codes at -40 and 125 C), and judges the model at codes -48, -16,
+16 and 48, which the fit never saw, over -40 to 125 C: 0.353 mV at worst, at code -48 and 100 C,
+against 1 mV (row model_tctrim; bench model, tt, extracted core, a run before the cell's last
+sizing; CI's run gives the current figure). The sweeps start at 125 C and run down, since from
+27 C at large negative codes an operating point can land in the core's second state. The trim's
+own supply current (about 70 nA for its reference and up to 0.3 uA for the units of the bits
+that are off) is not in the model.
+
 ## What the model leaves out
 
 - Levels that are not fitted keep the defaults of `model/empref.va`: vdd_run (2.0 V), vdd_ok

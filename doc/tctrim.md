@@ -1,0 +1,72 @@
+# The TC trim
+
+A one-temperature PTAT trim, set once at test at 27 C, beyond the specification: every row of
+the specification keeps TC code 0. It gives each part the degree of freedom that the
+exponential-curvature paper gets by trimming its PTAT resistor on every part ("An Exponential
+Curvature-Compensated BiCMOS Bandgap Reference", Section IV: 6.65 ppm/C mean over ten parts from
+-55 to 125 C). The core's HBT mismatch leaves a PTAT error that the offset null cannot
+touch (the record of the untrimmed part is doc/calibrated_tc.md).
+
+## Pins and sequence
+
+tc6 to tc0 are seven more controller inputs on vlogic: tc6 the sign, tc5 to tc0 the magnitude,
+all low code 0. The chip drives them from its own non-volatile memory. The controller forwards
+them to the analog part (pins tc6 to tc0 of cell empref, each through a level shifter) only from
+the end of its settle state, and holds them low in its reset state, so that they clear whenever
+ok or rst_n falls (doc/controller.md). A large negative code applied while the loop comes up can
+hold the core in a second state, node a below b and V_REF near 0.74 V (design review R2). While
+vlogic is absent the level shifters force the lines low with the others, and the part runs
+untrimmed.
+
+## Cell tctrim
+
+cells/tctrim.spice takes a fraction d of the core's branch current away from Q8 (positive codes,
+at node e8, a port of the core and a label of its layout) or from Q1 (negative codes, at node a).
+dVBE then moves by VT ln(1/(1-d)), PTAT while d is constant. V_REF moves about 9 times the change
+of dVBE (design review R1).
+
+- 63 binary-weighted units each way (groups of 32, 16, 8, 4, 2 and 1 fingers of w=1u l=20u),
+  one bank steered to e8 or a by the sign. A bit that is off hands its units' drain to vdd, so
+  that no node floats.
+- The units copy a 13-finger diode of their own length (a local reference, design review R3).
+  The sign picks its feed: two stacks of seven pb units (2/7 of I_P) for positive codes, two
+  stacks of nine (2/9 of I_P) for negative codes, both less about I_Z / 24 taken from the diode
+  by six narrow nz devices in series (a stack of 24 nz units left nodes between off devices, and
+  operating points from scratch failed at slow_cold and fast_hot). About 4.7 nA a unit for positive codes and 3.5 nA for negative at 27 C.
+- The flat share of I_Z steepens the units' temperature law: with a pure share of I_P the
+  full-scale shift was 3 to 5% above T / 300.15 K at -40 C and 2 to 4% below at 125 C.
+- At code 0 every magnitude switch is open, the reference carries nothing and the units sink
+  nothing. At a non-zero code the reference draws about 70 nA, and the units of the bits that
+  are off draw their current from vdd through their switches, about 0.3 uA at small codes; at
+  full-scale code all units sink from the core and the extra supply current is the reference's.
+
+The plan's two banks, one a sign, became one bank with a reference for each sign: the same
+ratio of unit currents with half the unit devices.
+
+## The test program's search and the trim target
+
+The target is V_REF at 27 C at the TC code at which the typical part's box TC is least. Codes -1
+to +4 swept at tt on the static rig (extracted core, the cell with a 4.8 nA positive unit before
+the flat share) gave 6.52, 5.27, 4.01, 4.41, 5.41 and 6.71 ppm/C, least at code +1, whose V_REF at
+27 C, 1.20029 V, is the target (`tc_target` in benches/tc.sp and benches/offset.sp). Bench tc on
+the final cell finds code +1 again at tt, 0.016 mV below the target, at 3.85 ppm/C.
+
+The search, as benches tc and offset run it by operating points at 27 C: from V_REF at code 0,
+the first code is the error over the nominal step of its sign (0.87 mV a code up, 0.89 mV
+down, bench tcstep at tt), clamped to -63 to +63; then the code moves one at a time towards the target until V_REF
+passes it, and the nearer of the last two codes is kept.
+
+## Figures
+
+RESULTS
+
+## Simulation
+
+- Each code is its own operating point from scratch with gmin stepping and KLU: a change of code
+  flips level shifters, across which neither a dc sweep nor Newton from the last solution
+  converged (doc/failures.md).
+- At large negative codes the second state exists in dc; the operating points start from V_REF
+  near 1.2 V (`.nodeset`), and bench startup's power-ups at codes -63 and +63, which reach the
+  working state, give the settled transients that the operating points are compared with.
+- A transient in the static rig with the lines stepped stalled the time step at every setting
+  tried (doc/failures.md), so bench tcstep has no transient of its own.
