@@ -185,7 +185,21 @@ The TC trim's rows (`doc/tctrim.md`), beyond the specification, whose rows keep 
 
 | row | limit | value (worst) | status | run | netlist |
 |---|---|---|---|---|---|
-TCROWS
+| tc_trim_monotonic | >= 0.3 mV | 0.730 mV (tt), 0.747 mV (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
+| tc_trim_step_max | <= 1.5 mV | 1.18 mV (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
+| tc_trim_range | >= 50 mV | 55.0 mV (tt) | not measured at slow_cold, listed | tcstep, every corner | extracted |
+| tc_trim_shape | <= 5 % | 0.96 % (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
+| tc_trim_monotonic_tt | >= 0.3 mV | 0.730 mV | met | tcstep, tt | extracted |
+| startup_tc_trim | <= 200 us | 147.5 us | met | startup, slow_cold, codes -63 and +63 | extracted, with logic |
+| iq_tc_trim | <= 20 uA | 12.97 uA | met | startup, fast_hot, code +63 | extracted, with logic |
+| vref_settled_tc_trim | <= 0.6 mV | 1 uV | met | startup, every corner, codes -63 and +63 | extracted, with logic |
+| trimmed_tc_corners | <= 10 ppm/C | 7.19 ppm/C | met | tc, fast_hot | extracted |
+| trimmed_tc_search | -0.75 to 0.75 mV | -0.115 mV | met | tc, fast_hot | extracted |
+| trimmed_tc | <= 25 ppm/C | see CI | | offset, tt, 20 samples | extracted, with logic |
+| model_tctrim | <= 1 mV | 0.326 mV | met | model, tt, codes -48, -16, 16 and 48 | model against extracted |
+
+The figures of this table come from scratch runs of commit 85e1a10's cells and decks (benches
+tcstep, tc, startup and model, named by corner); CI's own figures are in its run (below).
 
 Four planted faults are caught in CI's signoff run: a trim DAC LSB drawn as two units
 (`tests/faults/trim_lsb_double.patch`, by trim_bits: 0.91 to 0.93 LSB), the trim DAC's unit

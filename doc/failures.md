@@ -234,6 +234,14 @@ block testbenches at the typical corner unless the entry says otherwise.
   tcstep, where the same point converged when the direct Newton attempt was skipped. Every
   configuration now runs with `noopiter`: each operating point from scratch goes straight to
   gmin stepping (scratch copies of the three decks: pm 86.81 deg at tt as before).
+- **Bench tcstep's operating points at slow_cold (open).** Each of the 127 codes is an
+  operating point from scratch, and at slow_cold the one at code -32 failed gmin and source
+  stepping and the transient op (bench tcstep, slow_cold, extracted core), so the run gives no
+  figure there. Attempt 1: KLU, 40% less CPU, failed four other codes at fast_hot. Attempt 2:
+  1 pS from every node to ground in place of 1 fS passed code -32 at slow_cold and failed code 1
+  at tt. Attempt 3: the direct Newton attempt skipped (kept; without it fast_hot failed at code
+  -63). A sweep from 125 C down to 27 C in two steps converged at every code tried at slow_cold,
+  at about three times the CPU of an operating point. Listed in signoff/pending.
 - **No dc sweep over the code.** A dc sweep of a source that sets the code's lines needed gmin
   stepping at nearly every point and took 4 to 28 s a point: each change of code flips level
   shifters, and Newton from the last solution did not converge across the flip. Each code is now

@@ -58,7 +58,27 @@ passes it, and the nearer of the last two codes is kept.
 
 ## Figures
 
-RESULTS
+Bench tcstep (static rig, operating points at 27 C, extracted core; corners as in the
+specification): least step 0.73 mV (tt) to 0.75 mV (fast_hot), largest 1.14 to 1.18 mV, reach
++55.0 and -56.3 mV at tt, the full-scale shift within 0.73% (tt) and 0.96% (fast_hot) of its
+27 C value times T / 300.15 K. Each sweep's 27 C point agrees with the operating point within
+2 uV. CI's run gives every corner (README).
+
+Settled transients: bench startup's power-ups at codes -63 and +63 at tt (3.3 V, 27 C) end at
+1.135802 and 1.255223 V, against tcstep's operating points of 1.1358026 and 1.2552236 V on the cell
+before its last change of the flat share (scratch runs of both benches, tt, extracted core); the
+start-up time at both codes is 146.2 to 147.5 us at every corner and the supply current after
+calibration 7.39 to 12.97 uA (bench startup, every corner, codes -63 and +63).
+
+Bench tc (no mismatch, extracted core): box TC untrimmed and trimmed, 5.27 and 3.88 ppm/C at tt
+(code +1), 16.07 and 5.58 ppm/C at slow_cold (code -5), 14.22 and 7.19 ppm/C at fast_hot (code
++4), against the 10 ppm/C of trimmed_tc_corners.
+
+Bench offset (20 mismatch samples, tt, extracted core and pair, with logic): a run on the cell
+before its last two changes gave trimmed TCs of 3.5 to 28.7 ppm/C, above 10 ppm/C in samples 16
+(28.7), 5 (16.0) and 11 (14.5), at TC codes -43 to +26 and offset codes 27 to 38; sample 16, offset
+code 33 with a residual of -0.11 mV, falls steadily by 5.7 mV over the range, a tilt that the trim at
+27 C leaves. CI's run gives the figures of the cell as it is (README).
 
 ## Simulation
 
