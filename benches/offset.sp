@@ -5,8 +5,10 @@
 * (MOS, HBT, resistor, capacitor) and the sample's seed.
 .include $ROOT/benches/calrun.inc
 * This bench's own tolerance: at the rig's 5e-4 sample 2 stalled the time step in the HBT model,
-* and at 3e-4 with the KLU solver every sample goes through (doc/failures.md).
-.options reltol=3e-4 klu
+* and at 3e-4 with the KLU solver every sample went through until the TC trim joined the circuit,
+* when samples 12 to 14 stalled at 8.6 us of the ramp; at 2e-4 with KLU samples 13 and 14 go
+* through (doc/failures.md).
+.options reltol=2e-4 klu
 
 * ---- TC trim of the calibrated part, as at test: after the power-up above, whose figures are
 * taken at TC code 0 ----

@@ -191,7 +191,7 @@ is held at TC code 0 (`doc/tctrim.md`).
   clamped to -63 to +63; step the code one at a time towards the target until V_REF passes it,
   and keep the nearer of the last two codes. The target, 1.20029 V, is V_REF at the code at which
   the typical part's box TC is least. Write the code to the chip's memory.
-- **Trimmed TC.** At the corners (bench tc, no mismatch): TRIMMED_CORNERS. Over 20 mismatch
+- **Trimmed TC.** At the corners (bench tc, no mismatch): 3.88, 5.58 and 7.19 ppm/C at tt, slow_cold and fast_hot at codes +1, -5 and +4, against 5.27, 16.07 and 14.22 ppm/C untrimmed (bench tc, extracted core). Over 20 mismatch
   samples at tt (bench offset): TRIMMED_SAMPLES.
 - **Start-up and supply current at full-scale code** (bench startup, codes -63 and +63, every
   corner): start-up 146.2 to 147.5 us, supply current 7.39 to 12.97 uA after calibration.

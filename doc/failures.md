@@ -261,6 +261,12 @@ block testbenches at the typical corner unless the entry says otherwise.
   no figure, so the dumps stay. The lead is fewer, shorter stacks (a ratio of 1/3 or 1/4 of I_P
   takes 3 or 4 units, not 14 or 18), with the flat share reworked to keep the shift PTAT. Listed
   in signoff/pending.
+- **Bench offset's power-ups stalled with the cell in the circuit.** At the bench's 3e-4 with
+  KLU, samples 12, 13 and 14 stopped with "timestep too small" in the curvature term's Qd at
+  8.6 us of the ramp (CI runs of commits 85e1a10 and cc38c2d), where all 20 had gone through
+  before. Skipping the direct Newton attempt made no difference; at 2e-4 with KLU samples 13 and
+  14 go through with equal figures in both settings of noopiter (scratch copies of CI's decks).
+  The bench now runs at 2e-4.
 - **No transient in the static rig.** A transient from code 0's operating point with the lines
   stepped to a full-scale code stalled the time step in the HBT model (bias q1 or a core unit) as
   the level shifters flipped: at the rig's reltol=1e-4 with edges of 10 ns, 20 ns, 100 ns, 1 us
