@@ -267,6 +267,14 @@ block testbenches at the typical corner unless the entry says otherwise.
   before. Skipping the direct Newton attempt made no difference; at 2e-4 with KLU samples 13 and
   14 go through with equal figures in both settings of noopiter (scratch copies of CI's decks).
   The bench now runs at 2e-4.
+- **Trimmed TC of the mismatch samples (open).** After the trim at 27 C, sample 16 reads
+  28.4 ppm/C against 25, and samples 5 and 11 18.5 and 14.4 ppm/C (bench offset, tt, CI run of
+  85e1a10, 17 of 20 samples). Sample 16's offset code is one from mid and its residual -0.11 mV:
+  the residual's flat error, about 1.8 mV at V_REF, leaves about 1 mV of tilt, and the offset
+  DAC's drift at one code about 0.3 mV, against a steady 5.7 mV fall over the range. The rest is
+  a non-PTAT part of the sample's mismatch (the curvature pair or the resistors' own tempco are
+  the suspects, not yet separated), which a PTAT trim at one temperature does not take out. No
+  attempt recorded yet; listed in signoff/pending.
 - **No transient in the static rig.** A transient from code 0's operating point with the lines
   stepped to a full-scale code stalled the time step in the HBT model (bias q1 or a core unit) as
   the level shifters flipped: at the rig's reltol=1e-4 with edges of 10 ns, 20 ns, 100 ns, 1 us
