@@ -11,7 +11,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # what each bench simulates, beyond the core and OTA pair extracted from their layout
 NETLISTS = {
-    "tc": "extracted", "psrr": "extracted", "loop": "extracted", "biasloop": "extracted",
+    "tc": "extracted", "tcstep": "extracted", "psrr": "extracted", "loop": "extracted", "biasloop": "extracted",
     "startup": "extracted, with logic", "offset": "extracted, with logic",
     "calnom": "extracted, with logic", "vlloss": "extracted, with logic",
     "trimstep": "extracted pair", "cmpdecide": "extracted pair",

@@ -195,13 +195,14 @@ The TC trim's rows (`doc/tctrim.md`), beyond the specification, whose rows keep 
 | vref_settled_tc_trim | <= 0.6 mV | 1 uV | met | startup, every corner, codes -63 and +63 | extracted, with logic |
 | trimmed_tc_corners | <= 10 ppm/C | 7.19 ppm/C | met | tc, fast_hot | extracted |
 | trimmed_tc_search | -0.75 to 0.75 mV | -0.115 mV | met | tc, fast_hot | extracted |
-| trimmed_tc | <= 25 ppm/C | see CI | | offset, tt, 20 samples | extracted, with logic |
+| trimmed_tc | <= 25 ppm/C | 28.4 ppm/C (one sample; mean 8.7) | missed, listed | offset, tt, 20 samples | extracted, with logic |
 | model_tctrim | <= 1 mV | 0.326 mV | met | model, tt, codes -48, -16, 16 and 48 | model against extracted |
 
-The figures of this table come from scratch runs of commit 85e1a10's cells and decks (benches
-tcstep, tc, startup and model, named by corner); CI's own figures are in its run (below).
+The figures of this table come from CI's run of commit 37829de on 8 cores (below).
 
-Four planted faults are caught in CI's signoff run: a trim DAC LSB drawn as two units
+Five planted faults are run in CI's signoff run: the TC trim's largest group drawn one unit
+short (`tests/faults/tctrim_msb_short.patch`, by tc_trim_monotonic_tt: a least step of -0.0006 mV
+in a scratch run at tt), and these four: a trim DAC LSB drawn as two units
 (`tests/faults/trim_lsb_double.patch`, by trim_bits: 0.91 to 0.93 LSB), the trim DAC's unit
 reference diode drawn with 10 fingers instead of 12 (`tests/faults/trim_unit_diode_10.patch`, by
 trim_step: every step grows by about 1.2, to 1.19 to 1.22 mV), the controller's trial bit cleared

@@ -84,57 +84,73 @@ over them is given.
 | row | limit | tt | slow_cold | fast_hot | bench | netlist |
 |---|---|---|---|---|---|---|
 | tc_typ | <= 25 ppm/C | 5.273 |  |  | tc | extracted |
-| tc_corners | <= 40 ppm/C | 5.273 | 16.07 | 14.22 | tc | extracted |
+| tc_corners | <= 40 ppm/C | 5.273 | 16.07 | 14.21 | tc | extracted |
 | tc_typ_stretch (stretch) | <= 10 ppm/C | 5.273 |  |  | tc | extracted |
-| offset_cal | <= 1.0 mV | 0.0002809 to 0.2621 |  |  | offset | extracted, with logic |
-| offset_precal (stretch) | reported | 1.672 |  |  | offset | extracted, with logic |
-| vref_sigma (stretch) | <= 0.004 V | 0.0125 |  |  | offset | extracted, with logic |
+| offset_cal | <= 1.0 mV | 0.008391 to 0.2407 |  |  | offset | extracted, with logic |
+| offset_precal (stretch) | reported | 1.481 |  |  | offset | extracted, with logic |
+| vref_sigma (stretch) | <= 0.004 V | 0.01617 |  |  | offset | extracted, with logic |
 | iq | <= 20 uA | 9.49 |  |  | startup | extracted, with logic |
-| iq_corners | <= 20 uA | 9.49 | 7.344 | 12.86 | startup | extracted, with logic |
+| iq_corners | <= 20 uA | 9.49 | 7.344 | 12.87 | startup | extracted, with logic |
 | startup | <= 200 us | 146.4 | 147.5 | 146.2 | startup | extracted, with logic |
-| startup_slow_ramp | <= 200 us | 0 | 43.51 | 0 | startup | extracted, with logic |
+| startup_slow_ramp | <= 200 us | 0 | 43.52 | 0 | startup | extracted, with logic |
 | vref_typ | 1.188 to 1.212 V | 1.199 |  |  | startup | extracted, with logic |
 | vref_corners | 1.176 to 1.224 V | 1.199 | 1.202 | 1.194 | startup | extracted, with logic |
-| hbt_vce | <= 1.2 V | 0.5375 | 0.5615 | 0.5285 | startup | extracted, with logic |
-| psrr | >= 45 dB | 73.65 | 74.38 | 75.16 | psrr | extracted |
+| hbt_vce | <= 1.2 V | 0.5375 | 0.5617 | 0.5274 | startup | extracted, with logic |
+| psrr | >= 45 dB | 73.59 | 74.16 | 75.7 | psrr | extracted |
 | pm | >= 55 deg | 86.81 | 87.39 | 86.41 | loop | extracted |
 | model_vref | <= 1.0 mV | 0.2132 |  |  | model | model against extracted |
 | logic_bench | <= 0 cases | 0 |  |  | logic | RTL around the model |
 | logic_reset | <= 0 outputs | 0 |  |  | logic | RTL around the model |
 | flow_violations | <= 0 violations | 0 |  |  | flow | routed netlist |
-| slack_slow | >= 0 ns | 0.3842 |  |  | flow | routed netlist |
-| slack_fast | >= 0 ns | 0.1345 |  |  | flow | routed netlist |
+| slack_slow | >= 0 ns | 0.3851 |  |  | flow | routed netlist |
+| slack_fast | >= 0 ns | 0.1347 |  |  | flow | routed netlist |
 | ok_cycle | <= 0 cases | 0 |  |  | ctrl | RTL |
 | cal_nominal | <= 0.5 mV | 0.04989 |  |  | calnom | extracted, with logic |
-| offset_residual | <= 0.35 mV | 0.0002809 to 0.2621 |  |  | offset | extracted, with logic |
-| cal_close | >= 1.1 V | 1.109 to 1.156 |  |  | offset | extracted, with logic |
+| offset_residual | <= 0.35 mV | 0.008391 to 0.2407 |  |  | offset | extracted, with logic |
+| cal_close | >= 1.1 V | 1.126 to 1.182 |  |  | offset | extracted, with logic |
 | cmp_decide | >= 1 decisions | 1 | 1 | 1 | cmpdecide | extracted pair |
 | trim_step | 0.9 to 1.1 mV | 0.9975 to 0.9998 | 0.9916 to 0.9927 | 1.01 to 1.016 | trimstep | extracted pair |
 | trim_bits | <= 0.25 LSB | 0.02552 to 0.07882 | 0.02559 to 0.08 | 0.02588 to 0.07832 | trimstep | extracted pair |
-| trim_step_flat | <= 1 % | 0.0002693 to 0.2335 | 1.392e-05 to 0.1119 | 7.164e-05 to 0.5642 | trimstep | extracted pair |
+| trim_step_flat | <= 1 % | 0.0002691 to 0.2335 | 1.345e-05 to 0.1119 | 7.161e-05 to 0.5642 | trimstep | extracted pair |
 | lu_b | <= 0 violations | 0 |  |  | rules | GDS |
 | wide_metal_spacing | <= 0 violations | 0 |  |  | rules | GDS |
-| vref_settled | <= 0.6 mV | 0.001 | 0 | 0 | startup | extracted, with logic |
+| vref_settled | <= 0.6 mV | 0.001 | 0 | 0.001 | startup | extracted, with logic |
 | vref_settled_samples | <= 0.6 mV | 0 to 0.001 |  |  | offset | extracted, with logic |
-| hbt_vce_corners | <= 1.2 V | 0.7199 | 0.8512 | 0.5285 | startup | extracted, with logic |
-| hbt_vce_slow_ramp | <= 1.2 V | 0.6903 | 0.8097 | 0.5125 | startup | extracted, with logic |
-| idd_peak | <= 50 uA | 31.56 | 48.4 | 19.86 | startup | extracted, with logic |
-| idd_peak_slow_ramp | <= 50 uA | 19.95 | 19.72 | 21.85 | startup | extracted, with logic |
+| hbt_vce_corners | <= 1.2 V | 0.7212 | 0.8535 | 0.5274 | startup | extracted, with logic |
+| hbt_vce_slow_ramp | <= 1.2 V | 0.6903 | 0.8098 | 0.5118 | startup | extracted, with logic |
+| idd_peak | <= 50 uA | 37.68 | 53.84 | 20.83 | startup | extracted, with logic |
+| idd_peak_slow_ramp | <= 50 uA | 19.98 | 19.71 | 21.86 | startup | extracted, with logic |
 | bias_pm | >= 55 deg | 71.63 | 76.05 | 63.23 | biasloop | extracted |
-| vlogic_loss | <= 6 mV | 0.226 | 0.034 | 0.274 | vlloss | extracted, with logic |
+| vlogic_loss | <= 6 mV | 0.178 | 0.116 | 0.225 | vlloss | extracted, with logic |
 | vlogic_loss_lines | <= 0 lines | 0 | 0 | 0 | vlloss | extracted, with logic |
 | trimstep_rails | <= 1 mV | 0 to 0 | 0 to 0 | 0 to 0 | trimstep | extracted pair |
 | trimstep_bias_runs | >= 0.5 V | 0.7612 to 0.8575 | 0.7991 to 0.9023 | 0.726 to 0.8144 | trimstep | extracted pair |
 | cmpdecide_bias_runs | >= 0.5 V | 0.8236 | 0.901 | 0.7249 | cmpdecide | extracted pair |
 | cmpdecide_rails | <= 1 mV | 0.333 | 0.556 | 0.283 | cmpdecide | extracted pair |
-| model_offset | <= 0.25 mV | 0.05143 |  |  | model | model against extracted |
+| model_offset | <= 0.25 mV | 0.05146 |  |  | model | model against extracted |
+| model_tctrim | <= 1 mV | 0.3264 |  |  | model | model against extracted |
+| tc_trim_monotonic | >= 0.3 mV | not measured | | | tcstep | |
+| tc_trim_step_max | <= 1.5 mV | not measured | | | tcstep | |
+| tc_trim_range | >= 50 mV | not measured | | | tcstep | |
+| tc_trim_shape | <= 5 % | not measured | | | tcstep | |
+| tc_trim_sweep_start | <= 0.1 mV | not measured | | | tcstep | |
+| startup_tc_trim | <= 200 us | 146.4 to 146.4 | 147.5 to 147.5 | 146.2 to 146.2 | startup | extracted, with logic |
+| iq_tc_trim | <= 20 uA | 9.547 to 9.562 | 7.385 to 7.396 | 12.95 to 12.97 | startup | extracted, with logic |
+| vref_settled_tc_trim | <= 0.6 mV | 0 to 0 | 0 to 0 | 0.001 to 0.001 | startup | extracted, with logic |
+| trimmed_tc_corners | <= 10 ppm/C | 3.877 | 5.584 | 7.191 | tc | extracted |
+| trimmed_tc_search | -0.75 to 0.75 mV | -0.012 | 0.00618 | -0.1154 | tc | extracted |
+| tc_trim_monotonic_tt | >= 0.3 mV | 0.7302 |  |  | tcstep | extracted |
+| trimmed_tc | <= 25 ppm/C | 3.67 to 28.36 |  |  | offset | extracted, with logic |
+| trimmed_tc_stretch (stretch) | <= 10 ppm/C | 3.67 to 28.36 |  |  | offset | extracted, with logic |
 
 startup_slow_ramp reads 0 where calibration has ended before the supply reaches 3.0 V.
 
-The plots below are made by `make datasheet-plots` (`tools/datasheet_plots.py`) from the same run,
-except the drawn core (`make layout-png`).
+The plots below were made by `make datasheet-plots` (`tools/datasheet_plots.py`) from the run of
+commit 14da850, before the TC trim, except the drawn core (`make layout-png`); they have not been
+made again.
 
-Run: `signoff run signoff/empref.toml` in CI's `.ci/run` on a clean clone of commit 14da850.
+Run of the table: `signoff run signoff/empref.toml` in CI's `.ci/run` on a clean clone of commit
+37829de, on 8 cores.
 
 ## Calibration
 
@@ -192,7 +208,10 @@ is held at TC code 0 (`doc/tctrim.md`).
   and keep the nearer of the last two codes. The target, 1.20029 V, is V_REF at the code at which
   the typical part's box TC is least. Write the code to the chip's memory.
 - **Trimmed TC.** At the corners (bench tc, no mismatch): 3.88, 5.58 and 7.19 ppm/C at tt, slow_cold and fast_hot at codes +1, -5 and +4, against 5.27, 16.07 and 14.22 ppm/C untrimmed (bench tc, extracted core). Over 20 mismatch
-  samples at tt (bench offset): TRIMMED_SAMPLES.
+  samples at tt (bench offset, each trimmed at 27 C with its own offset code): worst 28.4 ppm/C
+  (one sample), mean 8.7 and median 6.8 ppm/C, 15 of 20 within 10 ppm/C and 19 of 20 within the
+  specification's 25 ppm/C (CI run of commit 37829de), against 16.7 to 67.3 ppm/C calibrated but
+  untrimmed (`doc/calibrated_tc.md`).
 - **Start-up and supply current at full-scale code** (bench startup, codes -63 and +63, every
   corner): start-up 146.2 to 147.5 us, supply current 7.39 to 12.97 uA after calibration.
 - **Floor.** A flat error at 27 C becomes a tilt of 0.55 of its size over -40 to 125 C once the
@@ -300,6 +319,8 @@ These are open and listed in `signoff/pending`:
 | item | what is open |
 |---|---|
 | vref_sigma (stretch, out of reach) | 12.5 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of 14da850). The residual of the six-trial search, 0.14 mV sigma, gives about 2.2 mV of it, and the core's HBT mismatch the rest. |
+| trimmed_tc | one of the 20 trimmed mismatch samples reads 28.4 ppm/C against 25 ppm/C: a non-PTAT part of its mismatch that the one-temperature trim cannot take out |
+| tcstep at slow_cold | bench tcstep's operating point from scratch at code -32 fails at slow_cold, so the trim's step rows have no figure there (0.73 to 0.75 mV least step, 1.14 to 1.18 mV largest at tt and fast_hot) |
 | tc_trim_power_up_record | the TC trim is found at 27 C; how often a power-up at -40 or 125 C ends on another offset code than at 27 C, which moves V_REF by about 8 mV flat, is not yet recorded |
 | tcstep_transient | bench tcstep's operating points are checked against settled transients from bench startup at codes -63 and +63 (at tt within 1 uV), not in tcstep's own rig, where every transient stalled the simulator |
 | idd_peak | 53.8 uA at slow_cold against the project's own 50 uA since the TC trim was added (48.4 uA before), in the power-up kick at 8.3 to 9.3 us of the 10 us ramp; the cause is not yet isolated, and the lead is the load of the trim's reference stacks on the pb rail |

@@ -268,8 +268,8 @@ block testbenches at the typical corner unless the entry says otherwise.
   14 go through with equal figures in both settings of noopiter (scratch copies of CI's decks).
   The bench now runs at 2e-4.
 - **Trimmed TC of the mismatch samples (open).** After the trim at 27 C, sample 16 reads
-  28.4 ppm/C against 25, and samples 5 and 11 18.5 and 14.4 ppm/C (bench offset, tt, CI run of
-  85e1a10, 17 of 20 samples). Sample 16's offset code is one from mid and its residual -0.11 mV:
+  28.4 ppm/C against 25, and samples 5 and 11 18.5 and 14.4 ppm/C (bench offset, tt, 20
+  samples, CI run of 37829de on 8 cores; mean 8.7 ppm/C). Sample 16's offset code is one from mid and its residual -0.11 mV:
   the residual's flat error, about 1.8 mV at V_REF, leaves about 1 mV of tilt, and the offset
   DAC's drift at one code about 0.3 mV, against a steady 5.7 mV fall over the range. The rest is
   a non-PTAT part of the sample's mismatch (the curvature pair or the resistors' own tempco are
