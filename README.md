@@ -108,24 +108,29 @@ Longer records are make targets outside CI:
 
 ## Results
 
-From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit 14da850, with
-an empty HOME), which ends SIGNOFF PASS, as do core and ota_pair. `doc/datasheet.md` gives every
+From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit 37829de, with
+an empty HOME, on 8 cores). It ended SIGNOFF FAIL: its spec check was OPEN, every failure on the
+pending list, but the planted fault tctrim_msb_short gave no figure, since one of bench tcstep's
+operating points failed to converge on the patched cell at tt (a crash is no catch; listed in
+`signoff/pending`). In the same run pytest failed 9 tests, because a stopped earlier run in the same
+folder deleted build/osdi while they ran; `make pytest` on a fresh clone of 37829de passed all 130.
+core and ota_pair ended SIGNOFF PASS. `doc/datasheet.md` gives every
 row at each corner. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and
 HBTs), fast_hot (ff, 3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and
 the OTA pair as extracted from their layout with every other block from its schematic; "with
 logic" adds the controller in d_cosim. signoff prints "met on the schematic" for these rows,
-since most blocks are not drawn.
+since most blocks are not drawn. The specification's rows below keep their figures of the run
+of commit 14da850 where CI's run of 37829de gives the same; the TC trim's table is its own.
 
 CI's time is judged pinned to two cores, since a later machine may have only two and CI is
-stopped at 120 minutes. `taskset -c 0,1 bash .ci/run` on a clean clone of commit fd64d94 with an
-empty HOME took 42.3 minutes and 79.7 core-minutes of CPU (user plus sys, from GNU time), against
-the project's 100 minutes and 150 core-minutes, and ended SIGNOFF PASS on all three
-configurations with every figure of the tables below. The design review's own pinned run of the
-same commit took 57.4 minutes and 109.4 core-minutes, so the machine's load moves these figures
-by a third. On 8 cores `.ci/run` of commit 86b80f6 (the same decks, cells and tests) took 16.8
-minutes and 86.9 core-minutes on a clean clone with an empty HOME, every figure again equal to
-the tables below; the run of 14da850 on 8 cores had taken 35.3 minutes and 185.7 core-minutes on
-a busier machine, since there the runs' contention swells the user time. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
+stopped at 120 minutes. The last pinned measurement is of commit fd64d94, before the TC trim:
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 42.3 minutes and 79.7
+core-minutes of CPU (user plus sys, from GNU time), against the project's 100 minutes and 150
+core-minutes. With the TC trim, `.ci/run` of commit 37829de on 8 cores took 42.1 minutes and
+190.9 core-minutes; a pinned run of commit 85e1a10 was stopped after about 30 minutes, in bench
+offset, when that commit's stalls were found, and no pinned figure of the trim's commits exists
+yet (listed in `signoff/pending` as ci_time). On 8 cores the runs' contention swells the user
+time: before the trim the 8-core run of 86b80f6 took 16.8 minutes and 86.9 core-minutes. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
 after of each power-up bench in `doc/calibration.md`.
 
 | row | limit | value (worst) | status | run | netlist |
