@@ -119,8 +119,10 @@ row at each corner. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs 
 HBTs), fast_hot (ff, 3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and
 the OTA pair as extracted from their layout with every other block from its schematic; "with
 logic" adds the controller in d_cosim. signoff prints "met on the schematic" for these rows,
-since most blocks are not drawn. The specification's rows below keep their figures of the run
-of commit 14da850 where CI's run of 37829de gives the same; the TC trim's table is its own.
+since most blocks are not drawn. The tables below are the run of commit 14da850, before the TC
+trim, except the TC trim's own table; CI's run of 37829de moved among others idd_peak to 53.8 uA at
+slow_cold (listed), vref_sigma to 16.2 mV and offset_precal to 1.48 mV, and `doc/datasheet.md`'s
+table gives every row of that run.
 
 CI's time is judged pinned to two cores, since a later machine may have only two and CI is
 stopped at 120 minutes. The last pinned measurement is of commit fd64d94, before the TC trim:
