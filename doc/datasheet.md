@@ -198,10 +198,11 @@ is held at TC code 0 (`doc/tctrim.md`).
 - **What it does.** Sinks copied from I_P take a fraction of the core's branch current from Q8
   (positive codes, V_REF up) or from Q1 (negative codes, V_REF down); the shift of V_REF is PTAT,
   so setting V_REF to its target at 27 C also takes out a PTAT tilt over temperature.
-- **Steps and range** (bench tcstep, operating points at 27 C, extracted core): least step
-  0.71 mV and largest 1.13 mV over codes -63 to +63 at every corner, +54 to +55 mV at code +63
-  and -54 to -58 mV at code -63; the full-scale shift at -40 and 125 C is within 2.4% of its
-  27 C value times T / 300.15 K.
+- **Steps and range** (bench tcstep, operating points at 27 C, extracted core, CI run of
+  37829de): least step 0.73 mV (tt) and 0.75 mV (fast_hot), largest 1.14 and 1.18 mV over codes
+  -63 to +63, a reach of at least 55.0 mV each way, and the full-scale shift at -40 and 125 C
+  within 0.96% of its 27 C value times T / 300.15 K. At slow_cold the bench gives no figure: one
+  operating point does not converge (known limits).
 - **Test program.** Power the part up at 27 C and let it calibrate, then search the code: from
   V_REF at code 0, the first code is (1.20029 V - V_REF) over 0.87 mV (up) or 0.89 mV (down),
   clamped to -63 to +63; step the code one at a time towards the target until V_REF passes it,
