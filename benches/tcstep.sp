@@ -11,6 +11,19 @@
 * Every operating point here therefore starts from V_REF near its working value. Each
 * temperature sweep's 27 C point is compared with the operating point at the same code.
 .nodeset v(vref)=1.2
+* From scratch, gmin stepping at TC code -32 at slow_cold failed from the default start of every
+* node, and converged from the working point's main nodes (tt, code 0, 27 C, rounded); the same
+* start served every code at the three corners (doc/failures.md, TC trim).
+.nodeset v(xdut.out)=1.2 v(xdut.pb)=2.48 v(xdut.xloop.pz)=2.48                 ; OTA output, P rails
+.nodeset v(xdut.xloop.np)=0.66 v(xdut.xloop.nz)=0.66                            ; N rails
+.nodeset v(xdut.xloop.a)=0.64 v(xdut.xloop.b)=0.64                              ; core's nodes
+.nodeset v(xdut.xloop.inp)=0.64 v(xdut.xloop.inn)=0.64                          ; OTA inputs
+.nodeset v(xdut.xloop.e8)=0.58 v(xdut.xloop.t)=0.74                             ; Q8's emitter side, top
+.nodeset v(xdut.xloop.kick)=0.56 v(xdut.bfb)=1.31                               ; bias loop
+.nodeset v(xdut.xloop.xbias.qb)=0.59 v(xdut.xloop.xbias.qc)=0.69                ; bias HBT
+.nodeset v(xdut.xloop.xota.tail)=1.24 v(xdut.xloop.xota.out1)=0.73              ; OTA first stage
+.nodeset v(xdut.xloop.xota.diode)=0.71                                          ; OTA load
+.nodeset v(xdut.xloop.xstart.run)=3.3 v(xdut.okh)=3.3 v(ok)=1.2                 ; start-up done
 
 .control
 option temp=27

@@ -198,11 +198,11 @@ is held at TC code 0 (`doc/tctrim.md`).
 - **What it does.** Sinks copied from I_P take a fraction of the core's branch current from Q8
   (positive codes, V_REF up) or from Q1 (negative codes, V_REF down); the shift of V_REF is PTAT,
   so setting V_REF to its target at 27 C also takes out a PTAT tilt over temperature.
-- **Steps and range** (bench tcstep, operating points at 27 C, extracted core, CI run of
-  37829de): least step 0.73 mV (tt) and 0.75 mV (fast_hot), largest 1.14 and 1.18 mV over codes
-  -63 to +63, a reach of at least 55.0 mV each way, and the full-scale shift at -40 and 125 C
-  within 0.96% of its 27 C value times T / 300.15 K. At slow_cold the bench gives no figure: one
-  operating point does not converge (known limits).
+- **Steps and range** (bench tcstep, operating points at 27 C at each corner's process and
+  supply, extracted core; scratch runs of the bench on the cells of commit 50445fe): least step
+  0.73, 0.72 and 0.75 mV (tt, slow_cold, fast_hot), largest 1.14, 1.11 and 1.18 mV over codes -63
+  to +63, a reach of at least 54.1 mV each way, and the full-scale shift at -40 and 125 C within
+  1.34% of its 27 C value times T / 300.15 K.
 - **Test program.** Power the part up at 27 C and let it calibrate, then search the code: from
   V_REF at code 0, the first code is (1.20029 V - V_REF) over 0.87 mV (up) or 0.89 mV (down),
   clamped to -63 to +63; step the code one at a time towards the target until V_REF passes it,
@@ -321,7 +321,6 @@ These are open and listed in `signoff/pending`:
 |---|---|
 | vref_sigma (stretch, out of reach) | 12.5 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of 14da850). The residual of the six-trial search, 0.14 mV sigma, gives about 2.2 mV of it, and the core's HBT mismatch the rest. |
 | trimmed_tc | one of the 20 trimmed mismatch samples reads 28.4 ppm/C against 25 ppm/C: a non-PTAT part of its mismatch that the one-temperature trim cannot take out |
-| tcstep at slow_cold | bench tcstep's operating point from scratch at code -32 fails at slow_cold, so the trim's step rows have no figure there (0.73 to 0.75 mV least step, 1.14 to 1.18 mV largest at tt and fast_hot) |
 | tc_trim_power_up_record | the TC trim is found at 27 C; how often a power-up at -40 or 125 C ends on another offset code than at 27 C, which moves V_REF by about 8 mV flat, is not yet recorded |
 | tcstep_transient | bench tcstep's operating points are checked against settled transients from bench startup at codes -63 and +63 (at tt within 1 uV), not in tcstep's own rig, where every transient stalled the simulator |
 | idd_peak | 53.8 uA at slow_cold against the project's own 50 uA since the TC trim was added (48.4 uA before), in the power-up kick at 8.3 to 9.3 us of the 10 us ramp; the cause is not yet isolated, and the lead is the load of the trim's reference stacks on the pb rail |

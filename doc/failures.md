@@ -234,14 +234,21 @@ block testbenches at the typical corner unless the entry says otherwise.
   tcstep, where the same point converged when the direct Newton attempt was skipped. Every
   configuration now runs with `noopiter`: each operating point from scratch goes straight to
   gmin stepping (scratch copies of the three decks: pm 86.81 deg at tt as before).
-- **Bench tcstep's operating points at slow_cold (open).** Each of the 127 codes is an
-  operating point from scratch, and at slow_cold the one at code -32 failed gmin and source
-  stepping and the transient op (bench tcstep, slow_cold, extracted core), so the run gives no
-  figure there. Attempt 1: KLU, 40% less CPU, failed four other codes at fast_hot. Attempt 2:
-  1 pS from every node to ground in place of 1 fS passed code -32 at slow_cold and failed code 1
-  at tt. Attempt 3: the direct Newton attempt skipped (kept; without it fast_hot failed at code
-  -63). A sweep from 125 C down to 27 C in two steps converged at every code tried at slow_cold,
-  at about three times the CPU of an operating point. Listed in signoff/pending.
+- **Bench tcstep's operating points at slow_cold.** Each of the 127 codes is an operating point
+  from scratch, and at slow_cold the one at code -32 failed gmin and source stepping and the
+  transient op (bench tcstep, slow_cold, extracted core), so the run gave no figure there; the
+  planted fault's run at tt crashed the same way at one code (CI run of 37829de). Attempt 1: KLU,
+  40% less CPU, failed four other codes at fast_hot. Attempt 2: 1 pS from every node to ground in
+  place of 1 fS passed code -32 at slow_cold and failed code 1 at tt. Attempt 3: the direct
+  Newton attempt skipped (kept; without it fast_hot failed at code -63). A sweep from 125 C down
+  to 27 C for each code converged at slow_cold at about three times the CPU, and its first point
+  from scratch at 125 C failed at tt. Fix: nodesets at the working point's main nodes (the rails,
+  the core's nodes, the OTA's stages, the bias loop and the start-up's run latch, from tt at code
+  0, rounded). From them gmin stepping converged at every code at tt, slow_cold and fast_hot and
+  on the planted fault's cell, at the same CPU (scratch runs of the bench; V_REF within 2 uV of
+  the runs without them where both converged). With them, KLU still failed code -32 at
+  slow_cold and code -63 at tt, and source stepping alone failed everywhere, so Sparse with
+  gmin stepping stays.
 - **No dc sweep over the code.** A dc sweep of a source that sets the code's lines needed gmin
   stepping at nearly every point and took 4 to 28 s a point: each change of code flips level
   shifters, and Newton from the last solution did not converge across the flip. Each code is now

@@ -58,11 +58,13 @@ passes it, and the nearer of the last two codes is kept.
 
 ## Figures
 
-Bench tcstep (static rig, operating points at 27 C, extracted core; corners as in the
-specification): least step 0.73 mV (tt) to 0.75 mV (fast_hot), largest 1.14 to 1.18 mV, reach
-+55.0 and -56.3 mV at tt, the full-scale shift within 0.73% (tt) and 0.96% (fast_hot) of its
+Bench tcstep (static rig, operating points at 27 C at each corner's process and supply,
+extracted core; scratch runs of the bench on the cells of commit 50445fe): least step 0.73, 0.72
+and 0.75 mV at tt, slow_cold and fast_hot, largest 1.14, 1.11 and 1.18 mV, reach at least 54.1 mV
+each way, the full-scale shift within 0.72% (tt), 1.34% (slow_cold) and 0.96% (fast_hot) of its
 27 C value times T / 300.15 K. Each sweep's 27 C point agrees with the operating point within
-2 uV. CI's run gives every corner (README).
+2 uV. The rows run at 27 C (`at = {temp = 27}`), since the codes' operating points are at 27 C
+whatever the corner's temperature; the sweeps set their own.
 
 Settled transients: bench startup's power-ups at codes -63 and +63 at tt (3.3 V, 27 C) end at
 1.135802 and 1.255223 V, against tcstep's operating points of 1.1358026 and 1.2552236 V on the cell
@@ -82,9 +84,10 @@ code 33 with a residual of -0.11 mV, falls steadily by 5.7 mV over the range, a 
 
 ## Simulation
 
-- Each code is its own operating point from scratch with gmin stepping and KLU: a change of code
+- Each code is its own operating point from scratch with gmin stepping (Sparse): a change of code
   flips level shifters, across which neither a dc sweep nor Newton from the last solution
-  converged (doc/failures.md).
+  converged. Gmin stepping starts from nodesets at the working point's main nodes (tt, code 0),
+  without which one code failed at slow_cold (doc/failures.md).
 - At large negative codes the second state exists in dc; the operating points start from V_REF
   near 1.2 V (`.nodeset`), and bench startup's power-ups at codes -63 and +63, which reach the
   working state, give the settled transients that the operating points are compared with.
