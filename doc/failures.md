@@ -274,14 +274,35 @@ block testbenches at the typical corner unless the entry says otherwise.
   before. Skipping the direct Newton attempt made no difference; at 2e-4 with KLU samples 13 and
   14 go through with equal figures in both settings of noopiter (scratch copies of CI's decks).
   The bench now runs at 2e-4.
-- **Trimmed TC of the mismatch samples (open).** After the trim at 27 C, sample 16 reads
-  28.4 ppm/C against 25, and samples 5 and 11 18.5 and 14.4 ppm/C (bench offset, tt, 20
-  samples, CI run of 37829de on 8 cores; mean 8.7 ppm/C). Sample 16's offset code is one from mid and its residual -0.11 mV:
-  the residual's flat error, about 1.8 mV at V_REF, leaves about 1 mV of tilt, and the offset
-  DAC's drift at one code about 0.3 mV, against a steady 5.7 mV fall over the range. The rest is
-  a non-PTAT part of the sample's mismatch (the curvature pair or the resistors' own tempco are
-  the suspects, not yet separated), which a PTAT trim at one temperature does not take out. No
-  attempt recorded yet; listed in signoff/pending.
+- **Trimmed TC of the mismatch samples (open, attempts 1 to 3).** After the trim at 27 C,
+  sample 16 reads 28.4 ppm/C against 25, and samples 5 and 11 18.5 and 14.4 ppm/C (bench offset,
+  tt, 20 samples, CI run of 37829de on 8 cores; mean 8.7 ppm/C). Sample 16's offset code is one
+  from mid and its residual -0.11 mV, so neither the residual's flat error (about 1 mV of tilt)
+  nor the offset DAC's drift (about 0.3 mV) explains its steady 5.7 mV fall over the range.
+  - Diagnosis: sample 16's deck run again with one class of the kit's mismatch, or one cell's,
+    held at nominal while every random draw stays in its order (a copy of the kit's models with
+    each mismatch term multiplied by zero after it is drawn; the same deck with every term kept
+    gives 28.36 ppm/C again). MOS mismatch held: 6.68 ppm/C. Of the MOS: the OTA and its trim
+    DAC held, 7.40; the OTA's mirror load alone (xload1, xload2), 12.0; the input pair alone,
+    21.7; the offset DAC, 27.9; the bias, 27.2; the curvature mirrors, 28.2; the TC trim's
+    units, 28.4. The load's share of the offset (its threshold mismatch times gm of the load over
+    gm1) drifts with temperature where the offset DAC's correction follows gm1, so what the
+    calibration nulls at 27 C comes back as a tilt that is zero at 27 C, which a PTAT trim
+    cannot take out.
+  - Attempt 1: the load at four times its area, w=8u l=20u, the same W/L (scratch copy). Sample
+    16 read 18.6 ppm/C, but 3 of the 20 samples stalled in the curvature term's Qd at 9.2 us of
+    the ramp, and idd_peak at slow_cold rose to 57.7 uA (53.8).
+  - Attempt 2: the load at nine times its area, w=12u l=30u (scratch copy). All 20 samples ran:
+    trimmed TC 3.3 to 22.8 ppm/C, worst sample 20, 5 above 10 ppm/C; offset_residual 0.333 mV
+    against 0.35 (0.262 before), phase margin 83.5 deg at tt. But bench startup stalled at
+    slow_cold in Qd at 13.9 us at the bench's 3e-4, and at 2e-4, where it ran, idd_peak read
+    67.4 uA: the larger load raises the power-up peak, which is already over its own 50 uA.
+  - Attempt 3: the load at a quarter of its W/L in the same area (w=2u l=20u), so its gm and
+    share halve, with stage 2 lengthened to l=4u to keep out1 balanced against the diode.
+    The loop's dc gain fell from 45.8 to 40.8 dB at tt (bench loop), bench calnom stalled, and sample 16
+    read 300 ppm/C: rejected.
+  The load stays at w=4u l=10u. The lead is attempt 2's load once the power-up peak is
+  understood (idd_peak above). Listed in signoff/pending.
 - **No transient in the static rig.** A transient from code 0's operating point with the lines
   stepped to a full-scale code stalled the time step in the HBT model (bias q1 or a core unit) as
   the level shifters flipped: at the rig's reltol=1e-4 with edges of 10 ns, 20 ns, 100 ns, 1 us

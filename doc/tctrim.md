@@ -80,7 +80,10 @@ Bench offset (20 mismatch samples, tt, extracted core and pair, with logic): a r
 before its last two changes gave trimmed TCs of 3.5 to 28.7 ppm/C, above 10 ppm/C in samples 16
 (28.7), 5 (16.0) and 11 (14.5), at TC codes -43 to +26 and offset codes 27 to 38; sample 16, offset
 code 33 with a residual of -0.11 mV, falls steadily by 5.7 mV over the range, a tilt that the trim at
-27 C leaves. CI's run gives the figures of the cell as it is (README).
+27 C leaves. Run again with one cell's mismatch held at a time (the random draws kept in order),
+most of that tilt is the OTA mirror load's share of the offset: the power-up null cancels it at
+27 C, and it drifts with temperature where the offset DAC follows gm1; three attempts on the load
+are in doc/failures.md. CI's run gives the figures of the cell as it is (README).
 
 ## Simulation
 
