@@ -172,10 +172,29 @@ calibrated-tc: ctrl model
 
 # The datasheet's plots in doc/plots, from the runs of the last `signoff run signoff/empref.toml`
 # (build/signoff/empref); needs matplotlib from PyPI (python3 -m pip install matplotlib), which
-# nothing else here imports
+# nothing else here imports. The trimmed curves come from the power-up record where it is among
+# the runs: make datasheet-plots DATASHEET_RUNS=build/records/tc_trim_record DATASHEET_ONLY=trimmed_tc
+DATASHEET_RUNS ?= build/signoff/empref
+DATASHEET_ONLY ?=
 .PHONY: datasheet-plots
 datasheet-plots:
-	$(PYTHON) tools/datasheet_plots.py build/signoff/empref doc/plots
+	$(PYTHON) tools/datasheet_plots.py $(foreach plot,$(DATASHEET_ONLY),--only $(plot)) $(DATASHEET_RUNS) doc/plots
+
+# The TC trim's power-up record (tools/tcpowerup.toml): bench offset's 20 mismatch samples at tt,
+# each trimmed at 27 C, then powered up again with the controller at -40 and at 125 C with its
+# 27 C TC code. Too long for CI (three power-ups a sample); recorded in doc/tctrim.md. The record
+# is printed even when runs fail, and the target then fails. bash for pipefail, since tee would
+# hide a failed run.
+.PHONY: tc-trim-record
+tc-trim-record: SHELL := /bin/bash
+tc-trim-record: ctrl model layout extraction
+	mkdir -p build/records
+	set -o pipefail; status=0; \
+	signoff sim tools/tcpowerup.toml tcpowerup --corner tt -j 3 --out build/records/tc_trim_record \
+		| tee build/records/tc_trim_record_sim.txt || status=1; \
+	$(PYTHON) tools/tcpowerup.py build/records/tc_trim_record/spec/tcpowerup \
+		| tee build/records/tc_trim_record.txt || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

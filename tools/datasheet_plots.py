@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """The datasheet's plots, from the runs of a signoff folder.
 
-    python3 tools/datasheet_plots.py RUN [RUN ...] OUT
+    python3 tools/datasheet_plots.py [--only NAME ...] RUN [RUN ...] OUT
 
 RUN is the folder that `signoff run` or `signoff sim` leaves (build/signoff/empref); each bench's
 runs are taken from the one RUN that holds RUN/spec/BENCH. A missing run, file or figure is an error.
+--only makes the named plots alone (trimmed_tc, say), and leaves the others' files as they are.
+
+The trimmed curves (trimmed_tc) come from the power-up record's bench tcpowerup (make
+tc-trim-record, build/records/tc_trim_record) where a RUN holds it, else from bench offset.
 """
 
 import io
@@ -17,12 +21,16 @@ import tomllib
 import numpy as np
 import matplotlib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import boxtc  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LIMITS = os.path.join(ROOT, "signoff", "empref.limits.toml")
+# the specification's rows, then the project's own (trimmed_tc, say)
+LIMITS = (os.path.join(ROOT, "signoff", "empref.limits.toml"), os.path.join(ROOT, "signoff", "empref.toml"))
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
@@ -54,6 +62,9 @@ class Runs:
         if len(found) > 1:
             raise PlotError(f"bench {name} has runs in more than one folder: {', '.join(found)}")
         return found[0]
+
+    def has(self, name):
+        return any(os.path.isdir(os.path.join(folder, "spec", name)) for folder in self.folders)
 
     def run(self, bench, corner):
         path = os.path.join(self.bench(bench), corner)
@@ -164,12 +175,13 @@ def corner_label(corner, run, temperature=True):
 
 
 def limit(row, bound):
-    with open(LIMITS, "rb") as text:
-        rows = tomllib.load(text)["spec"]
-    for entry in rows:
-        if entry["name"] == row:
-            return entry[bound]
-    raise PlotError(f"{LIMITS}: no row {row}")
+    for path in LIMITS:
+        with open(path, "rb") as text:
+            rows = tomllib.load(text).get("spec", [])
+        for entry in rows:
+            if entry["name"] == row:
+                return entry[bound]
+    raise PlotError(f"{', '.join(LIMITS)}: no row {row}")
 
 
 def title(axes, what, source):
@@ -318,8 +330,8 @@ def powerup(runs, path):
     save(figure, path)
 
 
-def offset_calibration(runs, path):
-    bench = runs.bench("offset")
+def sample_runs(bench):
+    """(number, folder) of each mismatch sample's run of a bench, in order."""
     samples = []
     for name in os.listdir(bench):
         match = SAMPLE.match(name)
@@ -327,7 +339,12 @@ def offset_calibration(runs, path):
             samples.append((int(match.group(1)), os.path.join(bench, name)))
     if not samples:
         raise PlotError(f"{bench}: no runs tt_sample_N")
-    samples.sort()
+    return sorted(samples)
+
+
+def offset_calibration(runs, path):
+    bench = runs.bench("offset")
+    samples = sample_runs(bench)
     numbers = [number for number, _ in samples]
     figures = [read_figures(os.path.join(run, "run.log"), ("precal_mv", "residual_mv")) for _, run in samples]
     precal = [entry["precal_mv"] for entry in figures]
@@ -359,17 +376,81 @@ def offset_calibration(runs, path):
     save(figure, path)
 
 
+# the test program's trim target at 27 C (tc_target in benches/offset.sp)
+TC_TARGET_V = 1.20029
+
+# the power-ups of the record, drawn on the trimmed curves where the run is the record's
+POWERUPS = ((-40, "m40"), (125, "125"))
+
+
+def trimmed_tc(runs, path):
+    name = "tcpowerup" if runs.has("tcpowerup") else "offset"
+    samples = sample_runs(runs.bench(name))
+    curves = []
+    for number, run in samples:
+        source = os.path.join(run, "tc_trimmed.txt")
+        try:
+            temps, volts = boxtc.read_sweep(need(source))
+            tc_ppm = boxtc.box_tc(temps, volts)
+        except boxtc.SweepError as error:
+            raise PlotError(str(error)) from None
+        data = np.array(sorted(zip(temps, volts)))
+        # the two sweeps both start at 27 C
+        keep = np.concatenate(([True], np.diff(data[:, 0]) > 1e-6))
+        curves.append((number, run, data[keep, 0], data[keep, 1], tc_ppm))
+    most = limit("trimmed_tc", "max")
+
+    figure, axes = plt.subplots(figsize=SIZE, layout="constrained")
+    colours = matplotlib.colormaps["viridis"]
+    worst = max(curves, key=lambda curve: curve[4])
+    above = sum(tc_ppm > most for *_, tc_ppm in curves)
+    for index, (number, run, temps, vref, tc_ppm) in enumerate(curves):
+        colour = "tab:red" if number == worst[0] else colours(index / max(len(curves) - 1, 1) * 0.85)
+        label = f"sample {number}: {tc_ppm:.1f} ppm/C" if number == worst[0] else None
+        axes.plot(temps, vref, color=colour, linewidth=1.6 if number == worst[0] else 0.9, label=label)
+        if name == "tcpowerup":
+            figures = read_figures(os.path.join(run, "run.log"), [f"vref_pu_{tag}" for _, tag in POWERUPS])
+            for temp, tag in POWERUPS:
+                axes.plot([temp], [figures[f"vref_pu_{tag}"]], "o", markersize=4, markerfacecolor="none",
+                          markeredgecolor=colour, markeredgewidth=0.9)
+    spread = [tc_ppm for *_, tc_ppm in curves]
+    axes.plot([], [], color="gray", linewidth=0.9,
+              label=f"the other {len(curves) - 1}: {min(spread):.1f} to "
+                    f"{sorted(spread)[-2]:.1f} ppm/C" if len(curves) > 1 else None)
+    axes.plot([27], [TC_TARGET_V], "x", color="black", markersize=7, label=f"trim target at 27 C, {TC_TARGET_V:.5f} V")
+    if name == "tcpowerup":
+        axes.plot([], [], "o", markersize=4, markerfacecolor="none", markeredgecolor="gray",
+                  label="V_REF after a power-up at -40 or 125 C, 27 C TC code")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("V_REF (V)")
+    axes.set_xlim(-45, 130)
+    axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%.4f"))
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="lower center")
+    title(axes, f"V_REF against temperature, {len(curves)} samples trimmed at 27 C "
+                f"({above} above {most:g} ppm/C)",
+          f"bench {name}, tt, {netlist([run for _, run, *_ in curves])} with logic")
+    save(figure, path)
+
+
 PLOTS = ((vref_temperature, "vref_temperature.png"), (psrr, "psrr.png"), (loop, "loop.png"),
-         (powerup, "powerup.png"), (offset_calibration, "offset_calibration.png"))
+         (powerup, "powerup.png"), (offset_calibration, "offset_calibration.png"),
+         (trimmed_tc, "trimmed_tc.png"))
 
 
 def main(argv):
-    if len(argv) < 3:
-        print("usage: datasheet_plots.py RUN [RUN ...] OUT", file=sys.stderr)
+    args, only = argv[1:], []
+    while args[:1] == ["--only"] and len(args) > 1:
+        only.append(args[1])
+        args = args[2:]
+    known = [name.removesuffix(".png") for _, name in PLOTS]
+    if len(args) < 2 or any(name not in known for name in only):
+        print(f"usage: datasheet_plots.py [--only NAME ...] RUN [RUN ...] OUT, NAME one of {', '.join(known)}",
+              file=sys.stderr)
         return 2
-    out = argv[-1]
+    out = args[-1]
     try:
-        runs = Runs(argv[1:-1])
+        runs = Runs(args[:-1])
         os.makedirs(out, exist_ok=True)
     except (PlotError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
@@ -378,6 +459,8 @@ def main(argv):
     # A plot that fails leaves no file behind, so that no stale one stands in for it.
     failed = 0
     for plot, name in PLOTS:
+        if only and name.removesuffix(".png") not in only:
+            continue
         path = os.path.join(out, name)
         if os.path.exists(path):
             os.remove(path)
