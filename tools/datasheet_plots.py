@@ -404,14 +404,20 @@ def trimmed_tc(runs, path):
     colours = matplotlib.colormaps["viridis"]
     worst = max(curves, key=lambda curve: curve[4])
     above = sum(tc_ppm > most for *_, tc_ppm in curves)
+    drawn = {temp: 0 for temp, _ in POWERUPS}
     for index, (number, run, temps, vref, tc_ppm) in enumerate(curves):
         colour = "tab:red" if number == worst[0] else colours(index / max(len(curves) - 1, 1) * 0.85)
         label = f"sample {number}: {tc_ppm:.1f} ppm/C" if number == worst[0] else None
         axes.plot(temps, vref, color=colour, linewidth=1.6 if number == worst[0] else 0.9, label=label)
         if name == "tcpowerup":
-            figures = read_figures(os.path.join(run, "run.log"), [f"vref_pu_{tag}" for _, tag in POWERUPS])
+            # a power-up that stopped in the simulator has no point, and the legend counts those drawn
             for temp, tag in POWERUPS:
-                axes.plot([temp], [figures[f"vref_pu_{tag}"]], "o", markersize=4, markerfacecolor="none",
+                try:
+                    vref = read_figures(os.path.join(run, "run.log"), (f"vref_pu_{tag}",))[f"vref_pu_{tag}"]
+                except PlotError:
+                    continue
+                drawn[temp] += 1
+                axes.plot([temp], [vref], "o", markersize=4, markerfacecolor="none",
                           markeredgecolor=colour, markeredgewidth=0.9)
     spread = [tc_ppm for *_, tc_ppm in curves]
     axes.plot([], [], color="gray", linewidth=0.9,
@@ -420,7 +426,8 @@ def trimmed_tc(runs, path):
     axes.plot([27], [TC_TARGET_V], "x", color="black", markersize=7, label=f"trim target at 27 C, {TC_TARGET_V:.5f} V")
     if name == "tcpowerup":
         axes.plot([], [], "o", markersize=4, markerfacecolor="none", markeredgecolor="gray",
-                  label="V_REF after a power-up at -40 or 125 C, 27 C TC code")
+                  label="V_REF after a power-up at its 27 C TC code: "
+                        + ", ".join(f"{count} at {temp} C" for temp, count in drawn.items()))
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("V_REF (V)")
     axes.set_xlim(-45, 130)

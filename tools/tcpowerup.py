@@ -108,7 +108,9 @@ def sample_record(folder):
         # ngspice says at which temperature each analysis ran; a power-up that ran elsewhere is void
         entry["ran_at"] = any(abs(t - temp) < T_MATCH for t in temps)
         if entry["code"] is None or entry["vref_v"] is None:
+            # a power-up that stopped leaves the figures of its partial waveform: none of them counts
             record["missing"].append(f"power-up at {temp} C")
+            entry.update(code=None, tc_pins=None, vref_v=None, ready_us=None, off_rail_v=None, drift_mv=None)
         elif not entry["ran_at"]:
             record["missing"].append(f"power-up at {temp} C ran at another temperature")
         if entry["off_rail_v"] is not None and entry["off_rail_v"] > OFF_RAIL_V:
@@ -184,7 +186,7 @@ def record_of(bench):
                 if record[label]["code"] is not None and record["code27"] is not None]
         moved = [number for number, record in have if record[label]["code"] != record["code27"]]
         print(f"{temp:4d} C: {len(moved)} of {len(have)} samples end on another offset code than at 27 C"
-              + (f" (samples {', '.join(map(str, moved))})" if moved else ""))
+              + (f" (sample{'s' * (len(moved) > 1)} {', '.join(map(str, moved))})" if moved else ""))
         same = [(abs(record[label]["error_mv"]), number) for number, record in have
                 if record[label]["error_mv"] is not None and number not in moved]
         if same:

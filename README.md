@@ -101,10 +101,11 @@ Longer records are make targets outside CI:
 | `make vref-sigma` | V_REF sigma split into the residual's and the core's share, and at twice Q1 | `doc/failures.md` |
 | `make crossings` | each block's shortest bench at the specification's crossings | `doc/crossings.md` |
 | `make calibrated-tc` | TC of calibrated mismatch samples | `doc/calibrated_tc.md` |
+| `make tc-trim-record` | bench offset's 20 samples trimmed at 27 C, then powered up again at -40 and 125 C with their 27 C TC code | `doc/tctrim.md` |
 | `make model-records` | bench model at tt, then the fitted model's calibration over -18 to 18 mV of mismatch and V_REF against supply and temperature | `doc/model.md` |
 | `make layout-png` | the picture of the drawn core | `layout/core_layout.png` |
 | `make flow` | bench flow's script by hand, into build/flowrun | `doc/controller.md` |
-| `make datasheet-plots` | the datasheet's plots from the last `signoff run signoff/empref.toml` (needs matplotlib from PyPI) | `doc/plots/` |
+| `make datasheet-plots` | the datasheet's plots from the last `signoff run signoff/empref.toml` (needs matplotlib from PyPI); `DATASHEET_RUNS` and `DATASHEET_ONLY` take other runs and some plots alone (the trimmed curves from `make tc-trim-record`'s runs) | `doc/plots/` |
 
 ## Results
 

@@ -146,7 +146,9 @@ over them is given.
 startup_slow_ramp reads 0 where calibration has ended before the supply reaches 3.0 V.
 
 The plots below were made by `make datasheet-plots` (`tools/datasheet_plots.py`) from the run of
-commit 14da850, before the TC trim, except the drawn core (`make layout-png`); they have not been
+commit 14da850, before the TC trim, except the drawn core (`make layout-png`) and the trimmed
+curves of the TC trim (`make datasheet-plots DATASHEET_RUNS=build/records/tc_trim_record
+DATASHEET_ONLY=trimmed_tc`, from the power-up record of commit 5f68750); the others have not been
 made again.
 
 Run of the table: `signoff run signoff/empref.toml` in CI's `.ci/run` on a clean clone of commit
@@ -219,9 +221,21 @@ is held at TC code 0 (`doc/tctrim.md`).
   PTAT trim cancels it: half a TC step (0.44 mV) leaves about 1.2 ppm/C, the offset search's
   residual (up to 0.25 mV at the OTA's inputs, about 4 mV at V_REF) up to about 11 ppm/C, and the
   offset DAC's step drift (0.56% over temperature) about 0.3 mV for each code from mid.
-- **Power-up at another temperature.** Not yet recorded: a part powered up at -40 or 125 C may end
-  one offset code away from its 27 C code, which moves V_REF by about 8 mV flat (listed in the
-  known limits).
+- **Power-up at another temperature.** The TC code is found at 27 C, and the controller searches
+  the offset code again at every power-up. Powered up again at -40 and at 125 C with their 27 C
+  TC code, 1 of the 20 samples at -40 C and 2 of 19 at 125 C ended one offset code away from
+  their 27 C code, and V_REF 8.44 to 8.64 mV off their trimmed curve (worst +8.635 mV, sample 5 at
+  -40 C): they are the three whose residual offset at 27 C lay within 0.035 mV of the search's
+  rounding edge. Every other power-up ended within 5 uV of its sample's trimmed curve. One
+  power-up (sample 9 at 125 C) stopped in the simulator; a fresh run of it kept its code
+  (The TC trim, section The power-up record: make tc-trim-record, bench tcpowerup, tt, extracted
+  core and OTA pair, with logic, commit 5f68750).
+
+![V_REF of the 20 trimmed samples against temperature](plots/trimmed_tc.png)
+
+V_REF of the 20 mismatch samples, each at its own offset code and the TC code of the test
+program's search at 27 C, with V_REF after the power-ups at -40 and 125 C as circles (make
+tc-trim-record, bench tcpowerup, tt, extracted core and OTA pair, with logic, commit 5f68750).
 
 ## Temperature, supply and frequency
 
@@ -322,7 +336,7 @@ These are open and listed in `signoff/pending`:
 | vref_sigma (stretch, out of reach) | 12.5 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of 14da850). The residual of the six-trial search, 0.14 mV sigma, gives about 2.2 mV of it, and the core's HBT mismatch the rest. |
 | trimmed_tc | one of the 20 trimmed mismatch samples reads 28.4 ppm/C against 25 ppm/C: a non-PTAT part of its mismatch that the one-temperature trim cannot take out |
 | tcstep at slow_cold | bench tcstep's operating point from scratch at code -32 fails at slow_cold, so the trim's step rows have no figure there (0.73 to 0.75 mV least step, 1.14 to 1.18 mV largest at tt and fast_hot) |
-| tc_trim_power_up_record | the TC trim is found at 27 C; how often a power-up at -40 or 125 C ends on another offset code than at 27 C, which moves V_REF by about 8 mV flat, is not yet recorded |
+| tc_trim_power_up_record | the offset code is searched again at every power-up: of the 20 trimmed mismatch samples, 1 powered up at -40 C and 2 at 125 C ended one code away from their 27 C code, which moves V_REF 8.4 to 8.6 mV flat off the trimmed curve (make tc-trim-record, commit 5f68750; The TC trim, section The power-up record) |
 | tcstep_transient | bench tcstep's operating points are checked against settled transients from bench startup at codes -63 and +63 (at tt within 1 uV), not in tcstep's own rig, where every transient stalled the simulator |
 | idd_peak | 53.8 uA at slow_cold against the project's own 50 uA since the TC trim was added (48.4 uA before), in the power-up kick at 8.3 to 9.3 us of the 10 us ramp; the cause is not yet isolated, and the lead is the load of the trim's reference stacks on the pb rail |
 

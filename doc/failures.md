@@ -282,6 +282,28 @@ block testbenches at the typical corner unless the entry says otherwise.
   at 1e-4, 3e-4 (passing only at one code and edge) and 5e-4. The settled transients at codes
   -63 and +63 are bench startup's power-ups, which agree with tcstep's operating points at tt
   within 1 uV (doc/tctrim.md).
+- **A temperature set before reset is lost.** ngspice's reset reads the deck again, its `.temp`
+  included, so `option temp=125` followed by reset and a transient ran at 27 C (a scratch deck of
+  one MOS diode, one npn13G2 and one rppd resistor: the log read "Doing analysis at TEMP = 27"
+  and the node voltages were 27 C's). Set after reset, the transient runs at 125 C and equals an
+  operating point of a deck read at `.temp 125`, HBT, PSP and resistor alike. Bench tcpowerup
+  sets the temperature after each reset, and its record treats a power-up whose log names
+  another temperature as missing; where the offset codes agree, each power-up lies within 5 uV
+  of the sample's trimmed curve from the dc sweep.
+- **d_cosim warns on the later power-ups of one ngspice run.** Each power-up after the first in
+  bench tcpowerup logs "output scheduled with impossible delay (-4.01e-09) at 5.01e-09" from the
+  controller. ngspice's Verilator shim keeps the table of the outputs' last values in a static
+  array, which outlives reset, so the new model's first outputs are compared with the last run's.
+  It changes nothing here: at the end of every power-up each control line sits within 7 uV of
+  its rail, ready rises at 155.51 to 155.52 us as in the first run, and fresh ngspice runs of the same
+  power-ups (samples 5, 12 and 15) gave the same codes and V_REF to 1 uV.
+- **Sample 9's power-up at 125 C stopped (record).** In `make tc-trim-record` the third
+  transient of sample 9's run stopped with "timestep too small" at 85.6 us in the bias cell's q1
+  (the kit's npn13G2 model), at bench offset's reltol=2e-4 with KLU. The same power-up alone in a
+  fresh ngspice, cut from the run's own deck, went through at 2e-4, 3e-4 and 1e-4 (offset code
+  32, V_REF within 4 uV of the trimmed curve), so it is the model's stall, which depends on the
+  run's history, and not the circuit. The record gives the fresh run's figures beside the
+  failure (The TC trim, section The power-up record).
 
 ## Stretch rows
 

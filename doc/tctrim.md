@@ -80,6 +80,87 @@ before its last two changes gave trimmed TCs of 3.5 to 28.7 ppm/C, above 10 ppm/
 code 33 with a residual of -0.11 mV, falls steadily by 5.7 mV over the range, a tilt that the trim at
 27 C leaves. CI's run gives the figures of the cell as it is (README).
 
+## The power-up record
+
+The test program finds the TC code at 27 C, and the chip drives it at every power-up, where the
+controller searches the offset code again at whatever temperature the part is. The record powers
+each of bench offset's 20 mismatch samples up again at -40 and at 125 C with its 27 C TC code.
+
+Bench tcpowerup (`benches/tcpowerup.sp`, configuration `tools/tcpowerup.toml`, `make
+tc-trim-record`, outside CI) runs one sample a run:
+
+1. Bench offset's deck, included unchanged, so that this part is bench offset's run of the same
+   sample (signoff's seeds 1 to 20): the power-up at 27 C at TC code 0, its offset code, the test
+   program's TC search by operating points at 27 C, and the trimmed curve from -40 to 125 C with
+   both codes held (tc_trimmed.txt).
+2. The circuit is reset, which keeps the sample's mismatch, with tccode set to the code found at 27 C
+   (`alterparam`), the temperature set to -40 C, and the power-up of the rig run again: 10 us ramp,
+   1 MHz clock, the controller in d_cosim forwarding the TC code at the end of its settle state.
+3. The same at 125 C.
+
+reset reads the deck again, its `.temp 27` included, so the temperature is set with `option temp`
+after each reset; set before it, it is lost (Design failures, TC trim). The log's "Doing analysis
+at TEMP" line of each power-up reads -40 and 125 C, and `tools/tcpowerup.py` treats a power-up
+that ran at another temperature as missing. For each power-up the deck prints the offset code
+found, the TC code decoded from the pins at the end (the 27 C code in all 39 that finished), the
+largest distance of any of the thirteen control lines from its rail at the end (7 uV at most),
+V_REF 1 us before the end and its drift over the last 100 us. `tools/tcpowerup.py` compares V_REF
+with the sample's own trimmed curve at the same temperature.
+
+Run: `make tc-trim-record` on commit 5f68750 (bench tcpowerup, corner tt, 20 samples, netlist:
+extracted core and OTA pair, every other block from its schematic, with logic), `-j 3`, 55
+minutes. Its 27 C part equals CI's run of bench offset on the same cells: trimmed TCs 3.67 to
+28.36 ppm/C, sample 16 the worst.
+
+| sample | offset code 27 / -40 / 125 C | TC code | trimmed TC (ppm/C) | V_REF error at -40 C (mV) | at 125 C (mV) |
+|---|---|---|---|---|---|
+| 1 | 38 / 38 / 38 | +26 | 7.42 | +0.003 | -0.001 |
+| 2 | 31 / 31 / 31 | +22 | 3.68 | -0.000 | -0.000 |
+| 3 | 36 / 36 / 36 | +14 | 4.84 | -0.001 | +0.000 |
+| 4 | 30 / 30 / 30 | -50 | 7.45 | -0.000 | -0.000 |
+| 5 | 30 / **31** / 30 | -9 | 18.49 | **+8.635** | -0.004 |
+| 6 | 34 / 34 / 34 | -5 | 11.32 | -0.000 | +0.001 |
+| 7 | 32 / 32 / 32 | -32 | 6.21 | -0.000 | +0.000 |
+| 8 | 36 / 36 / 36 | +14 | 6.10 | +0.000 | -0.000 |
+| 9 | 32 / 32 / stopped | -18 | 7.17 | -0.001 | stopped (see below) |
+| 10 | 32 / 32 / 32 | +8 | 6.18 | +0.002 | -0.002 |
+| 11 | 30 / 30 / 30 | 0 | 14.38 | -0.000 | +0.000 |
+| 12 | 28 / 28 / **27** | +23 | 4.75 | -0.000 | **-8.530** |
+| 13 | 32 / 32 / 32 | -24 | 11.65 | +0.000 | +0.000 |
+| 14 | 29 / 29 / 29 | +4 | 3.67 | +0.000 | -0.000 |
+| 15 | 37 / 37 / **36** | -5 | 7.54 | -0.001 | **-8.443** |
+| 16 | 33 / 33 / 33 | -11 | 28.36 | -0.001 | -0.000 |
+| 17 | 30 / 30 / 30 | +14 | 6.42 | +0.000 | -0.000 |
+| 18 | 27 / 27 / 27 | +7 | 3.72 | -0.005 | -0.004 |
+| 19 | 33 / 33 / 33 | -16 | 4.56 | -0.000 | -0.000 |
+| 20 | 31 / 31 / 31 | +13 | 9.43 | +0.000 | +0.000 |
+
+The offset code is in half steps (mid code 32). The V_REF error is V_REF at the end of the
+power-up less the sample's trimmed curve at the same temperature. V_REF's drift over the last
+100 us is at most 1 uV in every power-up that finished.
+
+- **Another offset code:** 1 of 20 samples at -40 C (sample 5) and 2 of 19 at 125 C (samples 12
+  and 15). Each moved by one code, half a trim step (about 0.5 mV at the OTA's inputs), and V_REF
+  by 8.44 to 8.64 mV flat, that half step times the loop's gain. They are the three samples whose
+  residual at 27 C lies nearest the search's rounding edge of 0.25 mV: +0.240, -0.241 and
+  -0.215 mV (the next is -0.155 mV, sample 10, which kept its code). The code moved up at -40 C for the positive residual and down at 125 C
+  for the negative ones. A part powered up away from 27 C then sits on its trimmed curve shifted
+  by that amount for as long as it stays powered.
+- **Worst V_REF error:** +8.635 mV (sample 5 at -40 C). Where the codes agree V_REF lies within
+  5 uV of the trimmed curve at -40 C (19 samples) and 4 uV at 125 C (17 samples), which also shows
+  that the power-ups ran at their temperature and that the held codes of the curve are the ones
+  the controller drives.
+- **Sample 9 at 125 C (failure):** the power-up stopped with "timestep too small" at 85.6 us in the
+  bias cell's q1 (the kit's npn13G2 model), the third transient of that ngspice run. The same
+  power-up alone in a fresh ngspice (the record's own deck of sample 9, cut after the power-up,
+  at 125 C and TC code -18) went through at the bench's 2e-4 with KLU, and at 3e-4 and 1e-4:
+  offset code 32 as at 27 C, V_REF 1.200133 V, +0.004 mV from the curve. With it, 2 of 20
+  samples at 125 C end on another code.
+- **Fresh runs agree with the record.** The same cut deck of samples 5 at -40 C, 12 and 15 at
+  125 C gave their codes (31, 27 and 36) and V_REF (1.206798, 1.190867 and 1.192006 V) exactly
+  as the record's second and third transients, so running three power-ups in one ngspice does
+  not change them (Design failures, TC trim: d_cosim's warning on the later power-ups).
+
 ## Simulation
 
 - Each code is its own operating point from scratch with gmin stepping and KLU: a change of code
