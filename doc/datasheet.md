@@ -336,7 +336,7 @@ These are open and listed in `signoff/pending`:
 | vref_sigma (stretch, out of reach) | 12.5 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of 14da850). The residual of the six-trial search, 0.14 mV sigma, gives about 2.2 mV of it, and the core's HBT mismatch the rest. |
 | trimmed_tc | one of the 20 trimmed mismatch samples reads 28.4 ppm/C against 25 ppm/C. Most of it is the OTA mirror load's share of the offset, which the power-up null cancels at 27 C only and which drifts with temperature; a load of nine times the area met the row (worst 22.8 ppm/C) but raised the power-up peak at slow_cold to 67.4 uA, and is not adopted (`doc/failures.md`) |
 | tcstep_transient | bench tcstep's operating points are checked against settled transients from bench startup at codes -63 and +63 (at tt within 1 uV), not in tcstep's own rig, where every transient stalled the simulator |
-| idd_peak | 53.8 uA at slow_cold against the project's own 50 uA since the TC trim was added (48.4 uA before), in the power-up kick at 8.3 to 9.3 us of the 10 us ramp; the cause is not yet isolated, and the lead is the load of the trim's reference stacks on the pb rail |
+| idd_peak | 53.8 uA at slow_cold against the project's own 50 uA since the TC trim was added (48.4 uA before), in the power-up kick at 8.3 to 9.3 us of the 10 us ramp: the trim's 32 reference-stack gates load the pb rail, so the start-up cell's kick runs about 0.46 us longer; four attempts on the stacks are in `doc/failures.md` |
 
 Also a limit of the trimmed part, recorded outside CI: the offset code is searched again at every power-up: of the 20 trimmed mismatch samples, 1 powered up at -40 C and 2 at 125 C ended one code away from their 27 C code, which moves V_REF 8.4 to 8.6 mV flat off the trimmed curve (make tc-trim-record, commit 5f68750; The TC trim, section The power-up record).
 

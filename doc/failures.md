@@ -259,15 +259,37 @@ block testbenches at the typical corner unless the entry says otherwise.
   solution and settled at 1.236 or 1.256 V at code 0 against 1.1994 V. Each code's sweeps now
   follow its own operating point, and each sweep's 27 C point is compared with it (row
   tc_trim_sweep_start).
-- **The power-up's peak supply current rose over its own limit.** With the cell in the circuit, idd_peak
-  at slow_cold read 53.8 uA (48.4 before) at code 0, in the kick at 8.3 to 9.3 us of the 10 us
-  ramp, while every TC line is still low. The cause is not yet isolated. The nz stack's load cut
-  from about 1 pF to 0.06 pF (six narrow devices, entry above) left it at 53.8 uA, so the lead is
-  the 32 pb units (about 1.3 pF) that the reference stacks hang on the pb rail. Attempt 1: the units' dump switches removed (a
-  scratch copy, bench startup at slow_cold); the run stalled in the HBT model at 11.2 us and gave
-  no figure, so the dumps stay. The lead is fewer, shorter stacks (a ratio of 1/3 or 1/4 of I_P
-  takes 3 or 4 units, not 14 or 18), with the flat share reworked to keep the shift PTAT. Listed
-  in signoff/pending.
+- **The power-up's peak supply current rose over its own limit (open, attempts 1 to 4).** With
+  the cell in the circuit, idd_peak at slow_cold reads 53.8 uA (48.4 before) at code 0, in the
+  window 8.3 to 9.3 us of the 10 us ramp, while every TC line is still low.
+  - Isolation (scratch copies of bench startup at slow_cold, 10 us ramp, code 0, with a 0 V
+    source in each block's supply): the start-up cell draws 40.9 uA of the window, the OTA 8.3,
+    curv 2.8, bias 1.6 and the trim cell itself 0.16. With the cell taken out the peak is 48.3 uA,
+    with only its four pb stacks taken out 48.3 uA, and with the stacks replaced by an ideal
+    0.5 pF from pb to vdd 54.1 uA. So the current is the start-up cell's, and the cause is the
+    load of the stacks' 32 gates on the pb rail: the bias cell's mn2 pulls pb down from vdd in
+    the kick more slowly, the start-up cell's run latch rises 0.46 us later (9.33 against
+    8.87 us), and its kick runs on into a higher supply. About 11 uA for each pF on pb at
+    slow_cold; 48.3 uA is the floor of any trim cell on pb.
+  - Attempt 1: the units' dump switches removed; the run stalled in the HBT model at 11.2 us
+    and gave no figure, so the dumps stay.
+  - Attempt 2: one stack of three pb units for positive codes and one of four for negative (seven
+    gates, 15-finger diode): 49.8 uA at slow_cold, and tcstep at tt held (least step 0.73 mV,
+    reach 56.5 mV, shape 1.04%), but at fast_hot the operating points at codes -62 and -63 fell
+    into the second state (V_REF 0.702 V, design review R2).
+  - Attempt 3: one stack of four for both signs, its fourth unit shorted for positive codes:
+    49.2 uA at slow_cold, 32.4 at tt, 20.0 at fast_hot, start-up at codes -63 and +63 at
+    slow_cold within 147.5 us; at fast_hot codes -62 and -63 again fell into the second state
+    (least step 0.008 mV). The same share as two stacks of eight converged, so it is the short
+    stack that steers gmin stepping into that state, not the size of the sink.
+  - Attempt 4: the stacks kept, their gates on a line of their own held at vdd while the
+    start-up cell kicks (net preset) and joined to pb once the bias runs: 48.3 uA at slow_cold,
+    but bench tcstep's operating point at code 46 at tt failed gmin and source stepping, and at
+    fast_hot the line's charge lifted pb by about 0.14 V when it joined, starving the bias:
+    V_REF sat at 0.6 V until 8.5 us and the peak there rose from 20.8 to 27.6 uA.
+  The cell stays as it is. Leads: attempt 3 with a 16-finger diode (single operating points at
+  fast_hot converge at codes -63 to -56, for a reach near 52 mV against 50), or the margin found
+  in the start-up cell's kick. Listed in signoff/pending.
 - **Bench offset's power-ups stalled with the cell in the circuit.** At the bench's 3e-4 with
   KLU, samples 12, 13 and 14 stopped with "timestep too small" in the curvature term's Qd at
   8.6 us of the ramp (CI runs of commits 85e1a10 and cc38c2d), where all 20 had gone through
