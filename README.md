@@ -109,31 +109,30 @@ Longer records are make targets outside CI:
 
 ## Results
 
-From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit 37829de, with
-an empty HOME, on 8 cores). It ended SIGNOFF FAIL: its spec check was OPEN, every failure on the
-pending list, but the planted fault tctrim_msb_short gave no figure, since one of bench tcstep's
-operating points failed to converge on the patched cell at tt (a crash is no catch; listed in
-`signoff/pending`). In the same run pytest failed 9 tests, because a stopped earlier run in the same
-folder deleted build/osdi while they ran; `make pytest` on a fresh clone of 37829de passed all 130.
-core and ota_pair ended SIGNOFF PASS. `doc/datasheet.md` gives every
+From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit 2c0f166, with
+an empty HOME, pinned to two cores). It ended SIGNOFF OPEN: every failure is on the pending list
+(idd_peak at 53.8 uA and trimmed_tc at 28.4 ppm/C), the five planted faults are caught, and
+pytest passed all 130 tests. core and ota_pair ended SIGNOFF PASS. `doc/datasheet.md` gives every
 row at each corner. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and
 HBTs), fast_hot (ff, 3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and
 the OTA pair as extracted from their layout with every other block from its schematic; "with
 logic" adds the controller in d_cosim. signoff prints "met on the schematic" for these rows,
 since most blocks are not drawn. The tables below are the run of commit 14da850, before the TC
-trim, except the TC trim's own table; CI's run of 37829de moved among others idd_peak to 53.8 uA at
-slow_cold (listed), vref_sigma to 16.2 mV and offset_precal to 1.48 mV, and `doc/datasheet.md`'s
-table gives every row of that run.
+trim, except the TC trim's own table; CI's runs since the trim (37829de and 2c0f166, the same
+cells) moved among others idd_peak to 53.8 uA at slow_cold (listed), vref_sigma to 16.2 mV and
+offset_precal to 1.48 mV, and `doc/datasheet.md`'s table gives every row of the run of 2c0f166.
 
 CI's time is judged pinned to two cores, since a later machine may have only two and CI is
-stopped at 120 minutes. The last pinned measurement is of commit fd64d94, before the TC trim:
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 42.3 minutes and 79.7
-core-minutes of CPU (user plus sys, from GNU time), against the project's 100 minutes and 150
-core-minutes. With the TC trim, `.ci/run` of commit 37829de on 8 cores took 42.1 minutes and
-190.9 core-minutes; a pinned run of commit 85e1a10 was stopped after about 30 minutes, in bench
-offset, when that commit's stalls were found, and no pinned figure of the trim's commits exists
-yet (listed in `signoff/pending` as ci_time). On 8 cores the runs' contention swells the user
-time: before the trim the 8-core run of 86b80f6 took 16.8 minutes and 86.9 core-minutes. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
+stopped at 120 minutes. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 2c0f166 with an
+empty HOME took **100.8 minutes and 191.4 core-minutes** of CPU (user plus sys, from GNU time:
+6,045.6 s wall, 11,421.2 s user, 59.8 s sys), against the project's 100 minutes and 150
+core-minutes: both are missed, and ci_time stands in `signoff/pending`. From the run folders'
+times, the runs of bench offset take 64 of those minutes (20 samples), bench startup 49 (15
+power-ups), bench tcstep 28 (127 operating points from scratch at each corner), the planted TC
+trim fault's tcstep run 9 and bench vlloss 9; the rest of signoff about 19, and the builds,
+pytest and the drawn blocks' checks about 12. Before the TC trim the pinned run of fd64d94 took
+42.3 minutes and 79.7 core-minutes. On 8 cores the runs' contention swells the user time: the
+8-core run of 37829de took 42.1 minutes and 190.9 core-minutes. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
 after of each power-up bench in `doc/calibration.md`.
 
 | row | limit | value (worst) | status | run | netlist |
@@ -197,7 +196,7 @@ The TC trim's rows (`doc/tctrim.md`), beyond the specification, whose rows keep 
 | tc_trim_step_max | <= 1.5 mV | 1.18 mV (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
 | tc_trim_range | >= 50 mV | 55.0 mV (tt) | not measured at slow_cold, listed | tcstep, every corner | extracted |
 | tc_trim_shape | <= 5 % | 0.96 % (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
-| tc_trim_monotonic_tt | >= 0.3 mV | 0.730 mV | met | tcstep, tt | extracted |
+| tc_trim_monotonic_tt | >= 0.3 mV | 0.728 mV | met | tcstep, tt | extracted |
 | startup_tc_trim | <= 200 us | 147.5 us | met | startup, slow_cold, codes -63 and +63 | extracted, with logic |
 | iq_tc_trim | <= 20 uA | 12.97 uA | met | startup, fast_hot, code +63 | extracted, with logic |
 | vref_settled_tc_trim | <= 0.6 mV | 1 uV | met | startup, every corner, codes -63 and +63 | extracted, with logic |
@@ -206,11 +205,11 @@ The TC trim's rows (`doc/tctrim.md`), beyond the specification, whose rows keep 
 | trimmed_tc | <= 25 ppm/C | 28.4 ppm/C (one sample; mean 8.7) | missed, listed | offset, tt, 20 samples | extracted, with logic |
 | model_tctrim | <= 1 mV | 0.326 mV | met | model, tt, codes -48, -16, 16 and 48 | model against extracted |
 
-The figures of this table come from CI's run of commit 37829de on 8 cores (below).
+The figures of this table come from CI's run of commit 2c0f166 pinned to two cores (above).
 
 Five planted faults are run in CI's signoff run: the TC trim's largest group drawn one unit
-short (`tests/faults/tctrim_msb_short.patch`, by tc_trim_monotonic_tt: a least step of -0.0006 mV
-in a scratch run at tt), and these four: a trim DAC LSB drawn as two units
+short (`tests/faults/tctrim_msb_short.patch`, by tc_trim_monotonic_tt: a least step of 0 mV at
+code 32 in CI's run), and these four: a trim DAC LSB drawn as two units
 (`tests/faults/trim_lsb_double.patch`, by trim_bits: 0.91 to 0.93 LSB), the trim DAC's unit
 reference diode drawn with 10 fingers instead of 12 (`tests/faults/trim_unit_diode_10.patch`, by
 trim_step: every step grows by about 1.2, to 1.19 to 1.22 mV), the controller's trial bit cleared

@@ -129,17 +129,17 @@ over them is given.
 | cmpdecide_rails | <= 1 mV | 0.333 | 0.556 | 0.283 | cmpdecide | extracted pair |
 | model_offset | <= 0.25 mV | 0.05146 |  |  | model | model against extracted |
 | model_tctrim | <= 1 mV | 0.3264 |  |  | model | model against extracted |
-| tc_trim_monotonic | >= 0.3 mV | not measured | | | tcstep | |
-| tc_trim_step_max | <= 1.5 mV | not measured | | | tcstep | |
-| tc_trim_range | >= 50 mV | not measured | | | tcstep | |
-| tc_trim_shape | <= 5 % | not measured | | | tcstep | |
-| tc_trim_sweep_start | <= 0.1 mV | not measured | | | tcstep | |
+| tc_trim_monotonic | >= 0.3 mV | 0.7284 | 0.7171 | 0.7488 | tcstep | extracted |
+| tc_trim_step_max | <= 1.5 mV | 1.141 | 1.108 | 1.182 | tcstep | extracted |
+| tc_trim_range | >= 50 mV | 55.04 | 54.08 | 56.33 | tcstep | extracted |
+| tc_trim_shape | <= 5 % | 0.7225 | 1.342 | 0.9594 | tcstep | extracted |
+| tc_trim_sweep_start | <= 0.1 mV | 0.0018 | 0.0005 | 0 | tcstep | extracted |
 | startup_tc_trim | <= 200 us | 146.4 to 146.4 | 147.5 to 147.5 | 146.2 to 146.2 | startup | extracted, with logic |
 | iq_tc_trim | <= 20 uA | 9.547 to 9.562 | 7.385 to 7.396 | 12.95 to 12.97 | startup | extracted, with logic |
 | vref_settled_tc_trim | <= 0.6 mV | 0 to 0 | 0 to 0 | 0.001 to 0.001 | startup | extracted, with logic |
 | trimmed_tc_corners | <= 10 ppm/C | 3.877 | 5.584 | 7.191 | tc | extracted |
 | trimmed_tc_search | -0.75 to 0.75 mV | -0.012 | 0.00618 | -0.1154 | tc | extracted |
-| tc_trim_monotonic_tt | >= 0.3 mV | 0.7302 |  |  | tcstep | extracted |
+| tc_trim_monotonic_tt | >= 0.3 mV | 0.7284 |  |  | tcstep | extracted |
 | trimmed_tc | <= 25 ppm/C | 3.67 to 28.36 |  |  | offset | extracted, with logic |
 | trimmed_tc_stretch (stretch) | <= 10 ppm/C | 3.67 to 28.36 |  |  | offset | extracted, with logic |
 
@@ -152,7 +152,8 @@ DATASHEET_ONLY=trimmed_tc`, from the power-up record of commit 5f68750); the oth
 made again.
 
 Run of the table: `signoff run signoff/empref.toml` in CI's `.ci/run` on a clean clone of commit
-37829de, on 8 cores.
+2c0f166, pinned to two cores. Every figure outside the TC trim's step rows equals the run of
+commit 37829de, whose cells it shares.
 
 ## Calibration
 
@@ -201,7 +202,7 @@ is held at TC code 0 (`doc/tctrim.md`).
   (positive codes, V_REF up) or from Q1 (negative codes, V_REF down); the shift of V_REF is PTAT,
   so setting V_REF to its target at 27 C also takes out a PTAT tilt over temperature.
 - **Steps and range** (bench tcstep, operating points at 27 C at each corner's process and
-  supply, extracted core; scratch runs of the bench on the cells of commit 50445fe): least step
+  supply, extracted core; CI run of commit 2c0f166): least step
   0.73, 0.72 and 0.75 mV (tt, slow_cold, fast_hot), largest 1.14, 1.11 and 1.18 mV over codes -63
   to +63, a reach of at least 54.1 mV each way, and the full-scale shift at -40 and 125 C within
   1.34% of its 27 C value times T / 300.15 K.

@@ -207,6 +207,18 @@ block testbenches at the typical corner unless the entry says otherwise.
   of the same commit 57.4 minutes and 109.4 core-minutes. Both are inside 100 minutes and 150
   core-minutes, so the item is closed. The stalls still bound the tolerances of the power-up
   decks, and every deck or cell that changes needs its power-up benches run whole again.
+- **CI over its time again with the TC trim (open, no attempt yet).** `.ci/run` of commit
+  2c0f166, pinned to two cores on a clean clone with an empty HOME, took 100.8 minutes and
+  191.4 core-minutes, against 100 and 150. The run folders' times put bench offset at 64
+  core-minutes (its power-ups now at 2e-4 with KLU, where 3e-4 stalled three samples once the TC
+  trim was in, plus each sample's TC search and two sweeps), bench startup at 49 (15 power-ups,
+  six of them at codes -63 and +63), bench tcstep at 28 and the planted fault's tcstep run at 9
+  (127 operating points from scratch at each corner, about 4.5 s each: neither a dc sweep over
+  the code nor Newton from the last code converges across the level shifters' flip, and a
+  sweep of the lines through their threshold in 0.05-code steps still needed gmin stepping at
+  every flip; KLU, gmin factor 100, source stepping alone and nodesets at every node were each
+  slower or failed, scratch runs of the bench), bench vlloss at 9. Listed in signoff/pending
+  as ci_time.
 
 ## TC trim
 
@@ -287,9 +299,17 @@ block testbenches at the typical corner unless the entry says otherwise.
     but bench tcstep's operating point at code 46 at tt failed gmin and source stepping, and at
     fast_hot the line's charge lifted pb by about 0.14 V when it joined, starving the bias:
     V_REF sat at 0.6 V until 8.5 us and the peak there rose from 20.8 to 27.6 uA.
-  The cell stays as it is. Leads: attempt 3 with a 16-finger diode (single operating points at
-  fast_hot converge at codes -63 to -56, for a reach near 52 mV against 50), or the margin found
-  in the start-up cell's kick. Listed in signoff/pending.
+  - Attempt 5: attempt 3 with a 16-finger diode (scratch copy, every power-up bench run whole
+    while CI ran): idd_peak 49.16 uA at slow_cold and at most 32.4 uA elsewhere, all 15 runs of
+    bench startup through (start-up 146.2 to 147.5 us), all 20 of bench offset through (trimmed
+    TC 2.9 to 27.8 ppm/C, offset_residual 0.241 mV), bench tcstep met at every corner (least
+    step 0.68, 0.67 and 0.70 mV at tt, slow_cold and fast_hot, reach 52.0, 50.9 and 53.6 mV,
+    shape within 1.47%), no code in the second state. But the planted fault's run at tt failed
+    the operating point at code 5 (gmin and source stepping and the transient op), so the fault
+    gives no figure, and the reach at slow_cold keeps 0.9 mV of margin.
+  The cell stays as it is. The lead is attempt 5, once the fault's run converges at every code
+  (its other 126 codes show the zero step at code 32), with its vlloss, calnom and model runs
+  still to do. Listed in signoff/pending.
 - **Bench offset's power-ups stalled with the cell in the circuit.** At the bench's 3e-4 with
   KLU, samples 12, 13 and 14 stopped with "timestep too small" in the curvature term's Qd at
   8.6 us of the ramp (CI runs of commits 85e1a10 and cc38c2d), where all 20 had gone through

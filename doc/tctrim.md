@@ -59,7 +59,7 @@ passes it, and the nearer of the last two codes is kept.
 ## Figures
 
 Bench tcstep (static rig, operating points at 27 C at each corner's process and supply,
-extracted core; scratch runs of the bench on the cells of commit 50445fe): least step 0.73, 0.72
+extracted core; CI run of commit 2c0f166): least step 0.73, 0.72
 and 0.75 mV at tt, slow_cold and fast_hot, largest 1.14, 1.11 and 1.18 mV, reach at least 54.1 mV
 each way, the full-scale shift within 0.72% (tt), 1.34% (slow_cold) and 0.96% (fast_hot) of its
 27 C value times T / 300.15 K. Each sweep's 27 C point agrees with the operating point within
