@@ -309,7 +309,9 @@ block testbenches at the typical corner unless the entry says otherwise.
     gives no figure, and the reach at slow_cold keeps 0.9 mV of margin.
   The cell stays as it is. The lead is attempt 5, once the fault's run converges at every code
   (its other 126 codes show the zero step at code 32), with its vlloss, calnom and model runs
-  still to do. Listed in signoff/pending.
+  still to do. In a scratch copy of the fault's deck, nodesets on the trim cell's own diode and
+  reference nodes (0.45 V) let codes 4, 5 and 6 converge where code 5 had failed; the whole
+  fault run and the three corners are not yet run with them. Listed in signoff/pending.
 - **Bench offset's power-ups stalled with the cell in the circuit.** At the bench's 3e-4 with
   KLU, samples 12, 13 and 14 stopped with "timestep too small" in the curvature term's Qd at
   8.6 us of the ramp (CI runs of commits 85e1a10 and cc38c2d), where all 20 had gone through
