@@ -24,6 +24,7 @@
 .nodeset v(xdut.xloop.xota.tail)=1.24 v(xdut.xloop.xota.out1)=0.73              ; OTA first stage
 .nodeset v(xdut.xloop.xota.diode)=0.71                                          ; OTA load
 .nodeset v(xdut.xloop.xstart.run)=3.3 v(xdut.okh)=3.3 v(ok)=1.2                 ; start-up done
+.nodeset v(xdut.xloop.xtc.unit)=0.45 v(xdut.xloop.xtc.ref)=0.45                ; TC trim's diode and reference
 
 .control
 option temp=27

@@ -24,50 +24,23 @@ xinvsn sb s vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum, static logic
 * rail of another length drift by tens of percent, as the offset DAC's first cut did). The sign
 * picks the share: V_REF moves about 0.18 mV for each nA taken at Q8's node and 0.21 mV at node a
 * (design review R1), and the steps at node a grow faster towards full scale, so a negative unit
-* is three quarters of a positive one. With 0.85 an operating point at codes -58 to -63 found only
+* is about 0.72 of a positive one. With 0.85 an operating point at codes -58 to -63 found only
 * a second state with node a held below b and V_REF near 0.74 V (design review R2).
 * A share of I_P alone gave a full-scale shift 3 to 5% above T / 300 K at -40 C and 2 to 4% below
 * at 125 C: the units rose more slowly with temperature than the branch current. A flat share of
-* I_Z, taken from the diode, steepens their law (a sixth to a quarter of the net unit current at
-* 27 C).
-* positive codes: two stacks of seven pb units, 2/7 of I_P, about 71 nA
-xstpa1 posa1 pb vdd vdd sg13_hv_pmos w=2u l=4u ; pb unit, as the bias cell's mp2
-xstpa2 posa2 pb posa1 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpa3 posa3 pb posa2 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpa4 posa4 pb posa3 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpa5 posa5 pb posa4 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpa6 posa6 pb posa5 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpa7 posa7 pb posa6 vdd sg13_hv_pmos w=2u l=4u ; stack, I_P / 7
-xstpb1 posb1 pb vdd vdd sg13_hv_pmos w=2u l=4u ; twin of the first stack
-xstpb2 posb2 pb posb1 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpb3 posb3 pb posb2 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpb4 posb4 pb posb3 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpb5 posb5 pb posb4 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpb6 posb6 pb posb5 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstpb7 posb7 pb posb6 vdd sg13_hv_pmos w=2u l=4u ; stack, I_P / 7
-xselpa posa7 sb ref vss sg13_hv_nmos w=1u l=0.45u ; small, drops microvolts at 36 nA
-xselpb posb7 sb ref vss sg13_hv_nmos w=1u l=0.45u ; as xselpa
-* negative codes: two stacks of nine pb units, 2/9 of I_P, about 56 nA
-xstna1 nega1 pb vdd vdd sg13_hv_pmos w=2u l=4u ; pb unit
-xstna2 nega2 pb nega1 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstna3 nega3 pb nega2 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstna4 nega4 pb nega3 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstna5 nega5 pb nega4 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstna6 nega6 pb nega5 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstna7 nega7 pb nega6 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstna8 nega8 pb nega7 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstna9 nega9 pb nega8 vdd sg13_hv_pmos w=2u l=4u ; stack, I_P / 9
-xstnb1 negb1 pb vdd vdd sg13_hv_pmos w=2u l=4u ; twin of the first stack
-xstnb2 negb2 pb negb1 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstnb3 negb3 pb negb2 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstnb4 negb4 pb negb3 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstnb5 negb5 pb negb4 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstnb6 negb6 pb negb5 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstnb7 negb7 pb negb6 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstnb8 negb8 pb negb7 vdd sg13_hv_pmos w=2u l=4u ; stack
-xstnb9 negb9 pb negb8 vdd sg13_hv_pmos w=2u l=4u ; stack, I_P / 9
-xselna nega9 s ref vss sg13_hv_nmos w=1u l=0.45u ; as xselpa
-xselnb negb9 s ref vss sg13_hv_nmos w=1u l=0.45u ; as xselpa
+* I_Z, taken from the diode, steepens their law (about a seventh of the net unit current for
+* positive codes and a fifth for negative at 27 C).
+* One stack of four pb units for both signs: every pb unit here hangs its gate on the pb rail,
+* which the bias cell's mn2 pulls down from vdd as the supply ramps. Two stacks of seven and two
+* of nine (32 units) slowed that fall, the start-up cell's run latch rose 0.46 us later, and the
+* bias kick ran on into a higher supply: idd_peak 53.8 uA at slow_cold against 48.3 uA without
+* them (bench startup). A stack of three and one of four (seven units) read 49.8 uA, this
+* stack 49.2 uA with a 15-finger diode and 49.16 uA with the 16 below.
+xst1 st1 pb vdd vdd sg13_hv_pmos w=2u l=4u ; pb unit, as the bias cell's mp2
+xst2 st2 pb st1 vdd sg13_hv_pmos w=2u l=4u ; stack
+xst3 st3 pb st2 vdd sg13_hv_pmos w=2u l=4u ; stack
+xst4 ref pb st3 vdd sg13_hv_pmos w=2u l=4u ; stack, I_P / 4, about 63 nA, for negative codes
+xbyp ref s st3 vdd sg13_hv_pmos w=0.5u l=0.45u ; shorts xst4 while s is low: I_P / 3, about 83 nA, for positive codes; minimum, drops microvolts
 * the flat share: six narrow nz devices in series, W/L of an nz unit over 24, take about I_Z / 24,
 * 10 nA, from the diode; at code 0 the diode has no current, and the stack none either. A stack
 * of 24 nz units left 23 nodes between off devices while the bias is not yet up, and operating
@@ -79,16 +52,16 @@ xsub4 zs3 nz zs4 vss sg13_hv_nmos w=0.5u l=4u ; stack
 xsub5 zs4 nz zs5 vss sg13_hv_nmos w=0.5u l=4u ; stack
 xsub6 zs5 nz vss vss sg13_hv_nmos w=0.5u l=4u ; stack, about I_Z / 24
 * six switches in parallel, one a magnitude line: the reference runs only at a non-zero code
-xen5 ref m5 unit vss sg13_hv_nmos w=1u l=0.45u ; as xselpa
-xen4 ref m4 unit vss sg13_hv_nmos w=1u l=0.45u ; as xselpa
-xen3 ref m3 unit vss sg13_hv_nmos w=1u l=0.45u ; as xselpa
-xen2 ref m2 unit vss sg13_hv_nmos w=1u l=0.45u ; as xselpa
-xen1 ref m1 unit vss sg13_hv_nmos w=1u l=0.45u ; as xselpa
-xen0 ref m0 unit vss sg13_hv_nmos w=1u l=0.45u ; as xselpa
-xunitd unit unit vss vss sg13_hv_nmos w=13u l=20u ng=13 ; 13 unit fingers: about 4.7 nA each for positive codes, 3.5 nA for negative
+xen5 ref m5 unit vss sg13_hv_nmos w=1u l=0.45u ; small, drops microvolts at 83 nA
+xen4 ref m4 unit vss sg13_hv_nmos w=1u l=0.45u ; as xen5
+xen3 ref m3 unit vss sg13_hv_nmos w=1u l=0.45u ; as xen5
+xen2 ref m2 unit vss sg13_hv_nmos w=1u l=0.45u ; as xen5
+xen1 ref m1 unit vss sg13_hv_nmos w=1u l=0.45u ; as xen5
+xen0 ref m0 unit vss sg13_hv_nmos w=1u l=0.45u ; as xen5
+xunitd unit unit vss vss sg13_hv_nmos w=16u l=20u ng=16 ; 16 unit fingers: about 4.6 nA each for positive codes, 3.3 nA for negative; with 15, codes -62 and -63 fell into the second state at fast_hot
 
 * unit sinks, one finger a unit
-* At 4.7 nA a finger of w=1u l=20u sits in weak inversion and saturates above about 0.15 V, under
+* At 4.6 nA a finger of w=1u l=20u sits in weak inversion and saturates above about 0.15 V, under
 * e8's 0.40 V and a's 0.47 V at 125 C.
 xunit5 u5 unit vss vss sg13_hv_nmos w=32u l=20u ng=32 ; 32 units
 xunit4 u4 unit vss vss sg13_hv_nmos w=16u l=20u ng=16 ; 16 units
