@@ -43,7 +43,7 @@ The integrator's view is `doc/datasheet.md`.
 | curv | Qc and Qd at the same density; the sink and source mirrors of their base currents (gains 41 and 61 from `make betafit`); a power-up preset fed from a copy of pb |
 | ota_pair | sg13_hv PMOS input pair, 20 um2 a device, with dummies |
 | trimdac | binary unit sinks on the OTA load from a reference of I_Z less a share of I_P, so the step follows gm1: 1 mV steps from -16 to +15 mV, a 0.5 mV half bit, and a quarter step during cal |
-| tctrim | the TC trim: 63 binary unit sinks copied from I_P (less a flat share of I_Z) that take current from Q8 (positive codes) or Q1 (negative codes), a PTAT shift of V_REF of about 0.87 mV a code; nothing at code 0 |
+| tctrim | the TC trim: 63 binary unit sinks copied from a local diode fed by a stack of four pb units (less a flat share of I_Z) that take current from Q8 (positive codes) or Q1 (negative codes), a PTAT shift of V_REF of about 0.82 mV a code; nothing at code 0 |
 | ota | two-stage Miller OTA holding ota_pair and trimdac; Cc and Rz hang from vref |
 | calsw | input, output and hold switches, ihold and its twin isink |
 | bias | beta multiplier for I_P (PTAT) and a VBE/R share for I_Z (flat), four gate rails; a PMOS diode holds its HBT's collector under vdd on a slow ramp |
@@ -109,18 +109,18 @@ Longer records are make targets outside CI:
 
 ## Results
 
-From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit 2c0f166, with
-an empty HOME, pinned to two cores). It ended SIGNOFF OPEN: every failure is on the pending list
-(idd_peak at 53.8 uA and trimmed_tc at 28.4 ppm/C), the five planted faults are caught, and
-pytest passed all 130 tests. core and ota_pair ended SIGNOFF PASS. `doc/datasheet.md` gives every
+From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit c60367e, with
+an empty HOME, on 8 cores). It ended SIGNOFF OPEN: the one failure, trimmed_tc at 27.8 ppm/C, is
+on the pending list, the five planted faults are caught, and pytest passed all 130 tests. The
+pinned run of the commit before it, 2c0f166, ended the same way with idd_peak still at 53.8 uA. core and ota_pair ended SIGNOFF PASS. `doc/datasheet.md` gives every
 row at each corner. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and
 HBTs), fast_hot (ff, 3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and
 the OTA pair as extracted from their layout with every other block from its schematic; "with
 logic" adds the controller in d_cosim. signoff prints "met on the schematic" for these rows,
 since most blocks are not drawn. The tables below are the run of commit 14da850, before the TC
-trim, except the TC trim's own table; CI's runs since the trim (37829de and 2c0f166, the same
-cells) moved among others idd_peak to 53.8 uA at slow_cold (listed), vref_sigma to 16.2 mV and
-offset_precal to 1.48 mV, and `doc/datasheet.md`'s table gives every row of the run of 2c0f166.
+trim, except the TC trim's own table; CI's runs since the trim moved among others idd_peak to
+49.2 uA at slow_cold (c60367e), vref_sigma to 16.2 mV and offset_precal to 1.48 mV, and
+`doc/datasheet.md`'s table gives every row of the run of c60367e.
 
 CI's time is judged pinned to two cores, since a later machine may have only two and CI is
 stopped at 120 minutes. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 2c0f166 with an
@@ -132,7 +132,9 @@ power-ups), bench tcstep 28 (127 operating points from scratch at each corner), 
 trim fault's tcstep run 9 and bench vlloss 9; the rest of signoff about 19, and the builds,
 pytest and the drawn blocks' checks about 12. Before the TC trim the pinned run of fd64d94 took
 42.3 minutes and 79.7 core-minutes. On 8 cores the runs' contention swells the user time: the
-8-core run of 37829de took 42.1 minutes and 190.9 core-minutes. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
+8-core runs of 37829de and c60367e took 42.1 and 37.2 minutes and 190.9 and 192.0
+core-minutes; c60367e differs from 2c0f166 only in the TC trim's reference stack and one line of
+bench tcstep, so its pinned time is taken to be 2c0f166's, not measured. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
 after of each power-up bench in `doc/calibration.md`.
 
 | row | limit | value (worst) | status | run | netlist |
@@ -196,7 +198,7 @@ The TC trim's rows (`doc/tctrim.md`), beyond the specification, whose rows keep 
 | tc_trim_step_max | <= 1.5 mV | 1.18 mV (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
 | tc_trim_range | >= 50 mV | 55.0 mV (tt) | not measured at slow_cold, listed | tcstep, every corner | extracted |
 | tc_trim_shape | <= 5 % | 0.96 % (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
-| tc_trim_monotonic_tt | >= 0.3 mV | 0.728 mV | met | tcstep, tt | extracted |
+| tc_trim_monotonic_tt | >= 0.3 mV | 0.682 mV | met | tcstep, tt | extracted |
 | startup_tc_trim | <= 200 us | 147.5 us | met | startup, slow_cold, codes -63 and +63 | extracted, with logic |
 | iq_tc_trim | <= 20 uA | 12.97 uA | met | startup, fast_hot, code +63 | extracted, with logic |
 | vref_settled_tc_trim | <= 0.6 mV | 1 uV | met | startup, every corner, codes -63 and +63 | extracted, with logic |
@@ -205,11 +207,11 @@ The TC trim's rows (`doc/tctrim.md`), beyond the specification, whose rows keep 
 | trimmed_tc | <= 25 ppm/C | 28.4 ppm/C (one sample; mean 8.7) | missed, listed | offset, tt, 20 samples | extracted, with logic |
 | model_tctrim | <= 1 mV | 0.326 mV | met | model, tt, codes -48, -16, 16 and 48 | model against extracted |
 
-The figures of this table come from CI's run of commit 2c0f166 pinned to two cores (above).
+The figures of this table come from CI's run of commit 37829de, except tc_trim_monotonic_tt (c60367e), and trimmed_tc reads 27.8 ppm/C in the run of c60367e.
 
 Five planted faults are run in CI's signoff run: the TC trim's largest group drawn one unit
 short (`tests/faults/tctrim_msb_short.patch`, by tc_trim_monotonic_tt: a least step of 0 mV at
-code 32 in CI's run), and these four: a trim DAC LSB drawn as two units
+code 32 in CI's run of c60367e), and these four: a trim DAC LSB drawn as two units
 (`tests/faults/trim_lsb_double.patch`, by trim_bits: 0.91 to 0.93 LSB), the trim DAC's unit
 reference diode drawn with 10 fingers instead of 12 (`tests/faults/trim_unit_diode_10.patch`, by
 trim_step: every step grows by about 1.2, to 1.19 to 1.22 mV), the controller's trial bit cleared

@@ -86,18 +86,18 @@ over them is given.
 | tc_typ | <= 25 ppm/C | 5.273 |  |  | tc | extracted |
 | tc_corners | <= 40 ppm/C | 5.273 | 16.07 | 14.21 | tc | extracted |
 | tc_typ_stretch (stretch) | <= 10 ppm/C | 5.273 |  |  | tc | extracted |
-| offset_cal | <= 1.0 mV | 0.008391 to 0.2407 |  |  | offset | extracted, with logic |
-| offset_precal (stretch) | reported | 1.481 |  |  | offset | extracted, with logic |
-| vref_sigma (stretch) | <= 0.004 V | 0.01617 |  |  | offset | extracted, with logic |
+| offset_cal | <= 1.0 mV | 0.008228 to 0.2411 |  |  | offset | extracted, with logic |
+| offset_precal (stretch) | reported | 1.482 |  |  | offset | extracted, with logic |
+| vref_sigma (stretch) | <= 0.004 V | 0.01624 |  |  | offset | extracted, with logic |
 | iq | <= 20 uA | 9.49 |  |  | startup | extracted, with logic |
 | iq_corners | <= 20 uA | 9.49 | 7.344 | 12.87 | startup | extracted, with logic |
 | startup | <= 200 us | 146.4 | 147.5 | 146.2 | startup | extracted, with logic |
-| startup_slow_ramp | <= 200 us | 0 | 43.52 | 0 | startup | extracted, with logic |
+| startup_slow_ramp | <= 200 us | 0 | 43.51 | 0 | startup | extracted, with logic |
 | vref_typ | 1.188 to 1.212 V | 1.199 |  |  | startup | extracted, with logic |
 | vref_corners | 1.176 to 1.224 V | 1.199 | 1.202 | 1.194 | startup | extracted, with logic |
-| hbt_vce | <= 1.2 V | 0.5375 | 0.5617 | 0.5274 | startup | extracted, with logic |
-| psrr | >= 45 dB | 73.59 | 74.16 | 75.7 | psrr | extracted |
-| pm | >= 55 deg | 86.81 | 87.39 | 86.41 | loop | extracted |
+| hbt_vce | <= 1.2 V | 0.5377 | 0.5616 | 0.5274 | startup | extracted, with logic |
+| psrr | >= 45 dB | 73.58 | 74.15 | 75.65 | psrr | extracted |
+| pm | >= 55 deg | 86.8 | 87.39 | 86.41 | loop | extracted |
 | model_vref | <= 1.0 mV | 0.2132 |  |  | model | model against extracted |
 | logic_bench | <= 0 cases | 0 |  |  | logic | RTL around the model |
 | logic_reset | <= 0 outputs | 0 |  |  | logic | RTL around the model |
@@ -106,8 +106,8 @@ over them is given.
 | slack_fast | >= 0 ns | 0.1347 |  |  | flow | routed netlist |
 | ok_cycle | <= 0 cases | 0 |  |  | ctrl | RTL |
 | cal_nominal | <= 0.5 mV | 0.04989 |  |  | calnom | extracted, with logic |
-| offset_residual | <= 0.35 mV | 0.008391 to 0.2407 |  |  | offset | extracted, with logic |
-| cal_close | >= 1.1 V | 1.126 to 1.182 |  |  | offset | extracted, with logic |
+| offset_residual | <= 0.35 mV | 0.008228 to 0.2411 |  |  | offset | extracted, with logic |
+| cal_close | >= 1.1 V | 1.127 to 1.182 |  |  | offset | extracted, with logic |
 | cmp_decide | >= 1 decisions | 1 | 1 | 1 | cmpdecide | extracted pair |
 | trim_step | 0.9 to 1.1 mV | 0.9975 to 0.9998 | 0.9916 to 0.9927 | 1.01 to 1.016 | trimstep | extracted pair |
 | trim_bits | <= 0.25 LSB | 0.02552 to 0.07882 | 0.02559 to 0.08 | 0.02588 to 0.07832 | trimstep | extracted pair |
@@ -116,32 +116,32 @@ over them is given.
 | wide_metal_spacing | <= 0 violations | 0 |  |  | rules | GDS |
 | vref_settled | <= 0.6 mV | 0.001 | 0 | 0.001 | startup | extracted, with logic |
 | vref_settled_samples | <= 0.6 mV | 0 to 0.001 |  |  | offset | extracted, with logic |
-| hbt_vce_corners | <= 1.2 V | 0.7212 | 0.8535 | 0.5274 | startup | extracted, with logic |
-| hbt_vce_slow_ramp | <= 1.2 V | 0.6903 | 0.8098 | 0.5118 | startup | extracted, with logic |
-| idd_peak | <= 50 uA | 37.68 | 53.84 | 20.83 | startup | extracted, with logic |
-| idd_peak_slow_ramp | <= 50 uA | 19.98 | 19.71 | 21.86 | startup | extracted, with logic |
+| hbt_vce_corners | <= 1.2 V | 0.7201 | 0.8518 | 0.5274 | startup | extracted, with logic |
+| hbt_vce_slow_ramp | <= 1.2 V | 0.6903 | 0.8097 | 0.5118 | startup | extracted, with logic |
+| idd_peak | <= 50 uA | 32.38 | 49.16 | 19.98 | startup | extracted, with logic |
+| idd_peak_slow_ramp | <= 50 uA | 19.98 | 19.72 | 21.86 | startup | extracted, with logic |
 | bias_pm | >= 55 deg | 71.63 | 76.05 | 63.23 | biasloop | extracted |
-| vlogic_loss | <= 6 mV | 0.178 | 0.116 | 0.225 | vlloss | extracted, with logic |
+| vlogic_loss | <= 6 mV | 0.206 | 0.016 | 0.259 | vlloss | extracted, with logic |
 | vlogic_loss_lines | <= 0 lines | 0 | 0 | 0 | vlloss | extracted, with logic |
 | trimstep_rails | <= 1 mV | 0 to 0 | 0 to 0 | 0 to 0 | trimstep | extracted pair |
 | trimstep_bias_runs | >= 0.5 V | 0.7612 to 0.8575 | 0.7991 to 0.9023 | 0.726 to 0.8144 | trimstep | extracted pair |
 | cmpdecide_bias_runs | >= 0.5 V | 0.8236 | 0.901 | 0.7249 | cmpdecide | extracted pair |
 | cmpdecide_rails | <= 1 mV | 0.333 | 0.556 | 0.283 | cmpdecide | extracted pair |
-| model_offset | <= 0.25 mV | 0.05146 |  |  | model | model against extracted |
-| model_tctrim | <= 1 mV | 0.3264 |  |  | model | model against extracted |
-| tc_trim_monotonic | >= 0.3 mV | 0.7284 | 0.7171 | 0.7488 | tcstep | extracted |
-| tc_trim_step_max | <= 1.5 mV | 1.141 | 1.108 | 1.182 | tcstep | extracted |
-| tc_trim_range | >= 50 mV | 55.04 | 54.08 | 56.33 | tcstep | extracted |
-| tc_trim_shape | <= 5 % | 0.7225 | 1.342 | 0.9594 | tcstep | extracted |
-| tc_trim_sweep_start | <= 0.1 mV | 0.0018 | 0.0005 | 0 | tcstep | extracted |
+| model_offset | <= 0.25 mV | 0.05143 |  |  | model | model against extracted |
+| model_tctrim | <= 1 mV | 0.2878 |  |  | model | model against extracted |
+| tc_trim_monotonic | >= 0.3 mV | 0.6821 | 0.6724 | 0.7006 | tcstep | extracted |
+| tc_trim_step_max | <= 1.5 mV | 1.024 | 0.9964 | 1.06 | tcstep | extracted |
+| tc_trim_range | >= 50 mV | 52.05 | 50.91 | 53.58 | tcstep | extracted |
+| tc_trim_shape | <= 5 % | 1.037 | 0.6807 | 1.48 | tcstep | extracted |
+| tc_trim_sweep_start | <= 0.1 mV | 0 | 0.0023 | 0.0044 | tcstep | extracted |
 | startup_tc_trim | <= 200 us | 146.4 to 146.4 | 147.5 to 147.5 | 146.2 to 146.2 | startup | extracted, with logic |
-| iq_tc_trim | <= 20 uA | 9.547 to 9.562 | 7.385 to 7.396 | 12.95 to 12.97 | startup | extracted, with logic |
-| vref_settled_tc_trim | <= 0.6 mV | 0 to 0 | 0 to 0 | 0.001 to 0.001 | startup | extracted, with logic |
-| trimmed_tc_corners | <= 10 ppm/C | 3.877 | 5.584 | 7.191 | tc | extracted |
-| trimmed_tc_search | -0.75 to 0.75 mV | -0.012 | 0.00618 | -0.1154 | tc | extracted |
-| tc_trim_monotonic_tt | >= 0.3 mV | 0.7284 |  |  | tcstep | extracted |
-| trimmed_tc | <= 25 ppm/C | 3.67 to 28.36 |  |  | offset | extracted, with logic |
-| trimmed_tc_stretch (stretch) | <= 10 ppm/C | 3.67 to 28.36 |  |  | offset | extracted, with logic |
+| iq_tc_trim | <= 20 uA | 9.554 to 9.574 | 7.39 to 7.405 | 12.96 to 12.99 | startup | extracted, with logic |
+| vref_settled_tc_trim | <= 0.6 mV | 0 to 0 | 0 to 0 | 0 to 0 | startup | extracted, with logic |
+| trimmed_tc_corners | <= 10 ppm/C | 3.946 | 6.482 | 7.512 | tc | extracted |
+| trimmed_tc_search | -0.75 to 0.75 mV | -0.04066 | 0.2462 | -0.2337 | tc | extracted |
+| tc_trim_monotonic_tt | >= 0.3 mV | 0.6821 |  |  | tcstep | extracted |
+| trimmed_tc | <= 25 ppm/C | 2.871 to 27.79 |  |  | offset | extracted, with logic |
+| trimmed_tc_stretch (stretch) | <= 10 ppm/C | 2.871 to 27.79 |  |  | offset | extracted, with logic |
 
 startup_slow_ramp reads 0 where calibration has ended before the supply reaches 3.0 V.
 
@@ -152,8 +152,7 @@ DATASHEET_ONLY=trimmed_tc`, from the power-up record of commit 5f68750); the oth
 made again.
 
 Run of the table: `signoff run signoff/empref.toml` in CI's `.ci/run` on a clean clone of commit
-2c0f166, pinned to two cores. Every figure outside the TC trim's step rows equals the run of
-commit 37829de, whose cells it shares.
+c60367e, on 8 cores, with an empty HOME.
 
 ## Calibration
 
@@ -202,10 +201,10 @@ is held at TC code 0 (`doc/tctrim.md`).
   (positive codes, V_REF up) or from Q1 (negative codes, V_REF down); the shift of V_REF is PTAT,
   so setting V_REF to its target at 27 C also takes out a PTAT tilt over temperature.
 - **Steps and range** (bench tcstep, operating points at 27 C at each corner's process and
-  supply, extracted core; CI run of commit 2c0f166): least step
-  0.73, 0.72 and 0.75 mV (tt, slow_cold, fast_hot), largest 1.14, 1.11 and 1.18 mV over codes -63
-  to +63, a reach of at least 54.1 mV each way, and the full-scale shift at -40 and 125 C within
-  1.34% of its 27 C value times T / 300.15 K.
+  supply, extracted core; CI run of commit c60367e): least step
+  0.68, 0.67 and 0.70 mV (tt, slow_cold, fast_hot), largest 1.02, 1.00 and 1.06 mV over codes -63
+  to +63, a reach of at least 50.9 mV each way, and the full-scale shift at -40 and 125 C within
+  1.48% of its 27 C value times T / 300.15 K.
 - **Test program.** Power the part up at 27 C and let it calibrate, then search the code: from
   V_REF at code 0, the first code is (1.20029 V - V_REF) over 0.87 mV (up) or 0.89 mV (down),
   clamped to -63 to +63; step the code one at a time towards the target until V_REF passes it,
@@ -281,10 +280,12 @@ bias cell's q1 collector a threshold under vdd until the cell has headroom; with
 ## Power-up supply current
 
 The largest supply current averaged over 1 us through power-up and calibration (bench startup)
-is 31.6, 48.4 and 19.9 uA at tt, slow_cold and fast_hot on the 10 us ramp, and at most 21.9 uA
+is 32.4, 49.2 and 20.0 uA at tt, slow_cold and fast_hot on the 10 us ramp, and at most 21.9 uA
 on the 1 ms ramp, against 50 uA (rows idd_peak and idd_peak_slow_ramp). The curvature term's
 preset is fed from a copy of pb, so it draws a bias current, not the 0.19 mA of a preset from
-vdd. The margin at slow_cold is 1.6 uA.
+vdd. The margin at slow_cold is 0.84 uA (CI run of commit c60367e): the TC trim's reference
+stack hangs four pb gates on the rail that the start-up cell's kick pulls down, where the first
+cell's 32 lengthened the kick and read 53.8 uA.
 
 ## Area
 
@@ -337,7 +338,6 @@ These are open and listed in `signoff/pending`:
 | vref_sigma (stretch, out of reach) | 12.5 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of 14da850). The residual of the six-trial search, 0.14 mV sigma, gives about 2.2 mV of it, and the core's HBT mismatch the rest. |
 | trimmed_tc | one of the 20 trimmed mismatch samples reads 28.4 ppm/C against 25 ppm/C. Most of it is the OTA mirror load's share of the offset, which the power-up null cancels at 27 C only and which drifts with temperature; a load of nine times the area met the row (worst 22.8 ppm/C) but raised the power-up peak at slow_cold to 67.4 uA, and is not adopted (`doc/failures.md`) |
 | tcstep_transient | bench tcstep's operating points are checked against settled transients from bench startup at codes -63 and +63 (at tt within 1 uV), not in tcstep's own rig, where every transient stalled the simulator |
-| idd_peak | 53.8 uA at slow_cold against the project's own 50 uA since the TC trim was added (48.4 uA before), in the power-up kick at 8.3 to 9.3 us of the 10 us ramp: the trim's 32 reference-stack gates load the pb rail, so the start-up cell's kick runs about 0.46 us longer; four attempts on the stacks are in `doc/failures.md` |
 
 Also a limit of the trimmed part, recorded outside CI: the offset code is searched again at every power-up: of the 20 trimmed mismatch samples, 1 powered up at -40 C and 2 at 125 C ended one code away from their 27 C code, which moves V_REF 8.4 to 8.6 mV flat off the trimmed curve (make tc-trim-record, commit 5f68750; The TC trim, section The power-up record).
 

@@ -28,11 +28,14 @@ of dVBE (design review R1).
 - 63 binary-weighted units each way (groups of 32, 16, 8, 4, 2 and 1 fingers of w=1u l=20u),
   one bank steered to e8 or a by the sign. A bit that is off hands its units' drain to vdd, so
   that no node floats.
-- The units copy a 13-finger diode of their own length (a local reference, design review R3).
-  The sign picks its feed: two stacks of seven pb units (2/7 of I_P) for positive codes, two
-  stacks of nine (2/9 of I_P) for negative codes, both less about I_Z / 24 taken from the diode
-  by six narrow nz devices in series (a stack of 24 nz units left nodes between off devices, and
-  operating points from scratch failed at slow_cold and fast_hot). About 4.7 nA a unit for positive codes and 3.5 nA for negative at 27 C.
+- The units copy a 16-finger diode of their own length (a local reference, design review R3).
+  Its feed is one stack of four pb units (I_P / 4) for negative codes, with its fourth unit
+  shorted by a PMOS on the sign line for positive codes (I_P / 3), less about I_Z / 24 taken from
+  the diode by six narrow nz devices in series (a stack of 24 nz units left nodes between off
+  devices, and operating points from scratch failed at slow_cold and fast_hot). About 4.6 nA a
+  unit for positive codes and 3.3 nA for negative at 27 C. The first cell fed the diode from two
+  stacks of seven and two of nine pb units, whose 32 gates on pb lengthened the start-up cell's
+  kick and lifted idd_peak at slow_cold from 48.3 to 53.8 uA (doc/failures.md).
 - The flat share of I_Z steepens the units' temperature law: with a pure share of I_P the
   full-scale shift was 3 to 5% above T / 300.15 K at -40 C and 2 to 4% below at 125 C.
 - At code 0 every magnitude switch is open, the reference carries nothing and the units sink
@@ -59,9 +62,9 @@ passes it, and the nearer of the last two codes is kept.
 ## Figures
 
 Bench tcstep (static rig, operating points at 27 C at each corner's process and supply,
-extracted core; CI run of commit 2c0f166): least step 0.73, 0.72
-and 0.75 mV at tt, slow_cold and fast_hot, largest 1.14, 1.11 and 1.18 mV, reach at least 54.1 mV
-each way, the full-scale shift within 0.72% (tt), 1.34% (slow_cold) and 0.96% (fast_hot) of its
+extracted core; CI run of commit c60367e): least step 0.68, 0.67
+and 0.70 mV at tt, slow_cold and fast_hot, largest 1.02, 1.00 and 1.06 mV, reach at least 50.9 mV
+each way, the full-scale shift within 1.04% (tt), 0.68% (slow_cold) and 1.48% (fast_hot) of its
 27 C value times T / 300.15 K. Each sweep's 27 C point agrees with the operating point within
 2 uV. The rows run at 27 C (`at = {temp = 27}`), since the codes' operating points are at 27 C
 whatever the corner's temperature; the sweeps set their own.
