@@ -210,7 +210,7 @@ is held at TC code 0 (`doc/tctrim.md`).
   clamped to -63 to +63; step the code one at a time towards the target until V_REF passes it,
   and keep the nearer of the last two codes. The target, 1.20029 V, is V_REF at the code at which
   the typical part's box TC is least. Write the code to the chip's memory.
-- **Trimmed TC.** At the corners (bench tc, no mismatch): 3.88, 5.58 and 7.19 ppm/C at tt, slow_cold and fast_hot at codes +1, -5 and +4, against 5.27, 16.07 and 14.22 ppm/C untrimmed (bench tc, extracted core). Over 20 mismatch
+- **Trimmed TC.** At the corners (bench tc, no mismatch): 3.95, 6.48 and 7.51 ppm/C at tt, slow_cold and fast_hot at codes +1, -5 and +4, against 5.27, 16.07 and 14.22 ppm/C untrimmed (bench tc, extracted core, CI run of commit c60367e). Over 20 mismatch
   samples at tt (bench offset, each trimmed at 27 C with its own offset code): worst 27.8 ppm/C
   (one sample), mean 8.4 and median 6.4 ppm/C, 16 of 20 within 10 ppm/C and 19 of 20 within the
   specification's 25 ppm/C (CI run of commit c60367e), against 16.7 to 67.3 ppm/C calibrated but
