@@ -12,8 +12,10 @@
 * temperature sweep's 27 C point is compared with the operating point at the same code.
 .nodeset v(vref)=1.2
 * From scratch, gmin stepping at TC code -32 at slow_cold failed from the default start of every
-* node, and converged from the working point's main nodes (tt, code 0, 27 C, rounded); the same
-* start served every code at the three corners (doc/failures.md, TC trim).
+* node, and converged from the working point's main nodes (tt, code 0, 27 C, rounded). The trim
+* cell's diode and reference start at 0.45 V, their level at a non-zero code (at code 0 they sit
+* near 0 V): without them one code of the planted fault's run failed. The same start serves every
+* code at the three corners (doc/failures.md, TC trim).
 .nodeset v(xdut.out)=1.2 v(xdut.pb)=2.48 v(xdut.xloop.pz)=2.48                 ; OTA output, P rails
 .nodeset v(xdut.xloop.np)=0.66 v(xdut.xloop.nz)=0.66                            ; N rails
 .nodeset v(xdut.xloop.a)=0.64 v(xdut.xloop.b)=0.64                              ; core's nodes

@@ -70,10 +70,10 @@ each way, the full-scale shift within 1.04% (tt), 0.68% (slow_cold) and 1.48% (f
 whatever the corner's temperature; the sweeps set their own.
 
 Settled transients: bench startup's power-ups at codes -63 and +63 at tt (3.3 V, 27 C) end at
-1.135802 and 1.255223 V, against tcstep's operating points of 1.1358026 and 1.2552236 V on the cell
-before its last change of the flat share (scratch runs of both benches, tt, extracted core); the
-start-up time at both codes is 146.2 to 147.5 us at every corner and the supply current after
-calibration 7.39 to 12.97 uA (bench startup, every corner, codes -63 and +63).
+1.147363 and 1.252617 V, against tcstep's operating points of 1.1473632 and 1.2526175 V, both from
+CI's run of commit c60367e (extracted core; the power-ups' V_REF is level to 1 uV over their last
+100 us); the start-up time at both codes is 146.2 to 147.5 us at every corner and the supply
+current after calibration 7.39 to 12.99 uA (bench startup, every corner, codes -63 and +63).
 
 Bench tc (no mismatch, extracted core): box TC untrimmed and trimmed, 5.27 and 3.88 ppm/C at tt
 (code +1), 16.07 and 5.58 ppm/C at slow_cold (code -5), 14.22 and 7.19 ppm/C at fast_hot (code
