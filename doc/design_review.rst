@@ -297,3 +297,9 @@ as such in the last column.
      - The TC trim (R1 to R4).
      - ``make calibrated-tc`` (doc/calibrated_tc.md), listed in signoff/pending until the TC
        trim is built
+   * - C3
+     - On the 1 ms ramp at fast_hot the search runs below 3.0 V; a part near a rounding edge
+       ended one code off.
+     - fails offset_residual's 0.35 mV there
+     - none: within the specification's 1 mV; documented
+     - no CI bench; doc/calibration.md

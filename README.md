@@ -2,13 +2,17 @@
 
 empref is a 1.2 V bandgap reference hard IP on IHP SG13G2 for an automotive sensor-interface
 chip. It runs from 3.0 to 3.6 V over -40 to 125 C on about 9.5 uA, and it nulls its own
-amplifier offset to within about a quarter of a millivolt at every power-up. Its curvature is
-compensated exponentially: the base current of an npn13G2 fed a PTAT current goes into the
-core's output resistor, with a flat-fed twin that takes the term's slope back out, so the hbt
-corners change only its size. A SystemVerilog controller
-runs a six-trial offset search (five 1 mV bits and a 0.5 mV half bit) from a 1 MHz clock on a
-1.2 V logic rail, through level shifters. Beyond the specification, a seven-bit TC trim set once
-at test at 27 C takes out the PTAT error of each part's HBT mismatch (`doc/tctrim.md`).
+amplifier offset at every power-up, to within about a quarter of a millivolt when the search
+runs at the final supply (bench offset, tt, 27 C, 10 us ramp). On a slow ramp the search can run
+before vdd reaches 3.0 V, and a part whose offset lies near a rounding edge of the search can
+then end one code off: such a case, seen at fast_hot on the 1 ms ramp (`doc/calibration.md`),
+fails the 0.35 mV of the project's row offset_residual while staying within the specification's
+1 mV. Its curvature is compensated exponentially: the base current of an npn13G2 fed a PTAT
+current goes into the core's output resistor, with a flat-fed twin that takes the term's slope
+back out, so the hbt corners change only its size. A SystemVerilog controller runs a six-trial
+offset search (five 1 mV bits and a 0.5 mV half bit) from a 1 MHz clock on a 1.2 V logic rail,
+through level shifters. Beyond the specification, a seven-bit TC trim set once at test at 27 C
+takes out the PTAT error of each part's HBT mismatch (`doc/tctrim.md`).
 
 Everything here is transistor level in ngspice, from hand-written SPICE subcircuits in `cells/`,
 with the controller compiled by Verilator into ngspice's d_cosim. The bipolar core and the OTA's
@@ -112,15 +116,14 @@ Longer records are make targets outside CI:
 From `signoff run signoff/empref.toml` in CI (`.ci/run` on a clean clone of commit c60367e, with
 an empty HOME, on 8 cores). It ended SIGNOFF OPEN: the one failure, trimmed_tc at 27.8 ppm/C, is
 on the pending list, the five planted faults are caught, and pytest passed all 130 tests. The
-pinned run of the commit before it, 2c0f166, ended the same way with idd_peak still at 53.8 uA. core and ota_pair ended SIGNOFF PASS. `doc/datasheet.md` gives every
+pinned run of the commit before it, 2c0f166, also ended SIGNOFF OPEN, with idd_peak still at
+53.8 uA and listed then. core and ota_pair ended SIGNOFF PASS. `doc/datasheet.md` gives every
 row at each corner. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and
 HBTs), fast_hot (ff, 3.6 V, 125 C, bcs). In the netlist column, "extracted" means the core and
 the OTA pair as extracted from their layout with every other block from its schematic; "with
 logic" adds the controller in d_cosim. signoff prints "met on the schematic" for these rows,
-since most blocks are not drawn. The tables below are the run of commit 14da850, before the TC
-trim, except the TC trim's own table; CI's runs since the trim moved among others idd_peak to
-49.2 uA at slow_cold (c60367e), vref_sigma to 16.2 mV and offset_precal to 1.48 mV, and
-`doc/datasheet.md`'s table gives every row of the run of c60367e.
+since most blocks are not drawn. The three tables below give the worst figure of each row in
+that run of c60367e, rounded from `doc/datasheet.md`'s table of it.
 
 CI's time is judged pinned to two cores, since a later machine may have only two and CI is
 stopped at 120 minutes. `taskset -c 0,1 bash .ci/run` on a clean clone of commit 2c0f166 with an
@@ -142,15 +145,15 @@ after of each power-up bench in `doc/calibration.md`.
 | tc_typ | <= 25 ppm/C | 5.27 ppm/C | met | tc, tt | extracted |
 | tc_corners | <= 40 ppm/C | 16.07 ppm/C | met | tc, slow_cold | extracted |
 | tc_typ_stretch | <= 10 ppm/C | 5.27 ppm/C | met (stretch) | tc, tt | extracted |
-| offset_cal | <= 1 mV | 0.262 mV | met | offset, tt, 20 samples | extracted, with logic |
-| offset_precal | reported | 1.67 mV sigma | reported | offset, tt, 20 samples | extracted, with logic |
-| vref_sigma | <= 4 mV | 12.5 mV | missed (stretch, out of reach), listed | offset, tt, 20 samples | extracted, with logic |
+| offset_cal | <= 1 mV | 0.241 mV | met | offset, tt, 20 samples | extracted, with logic |
+| offset_precal | reported | 1.48 mV sigma | reported | offset, tt, 20 samples | extracted, with logic |
+| vref_sigma | <= 4 mV | 16.24 mV | missed (stretch, out of reach), listed | offset, tt, 20 samples | extracted, with logic |
 | iq | <= 20 uA | 9.49 uA | met | startup, tt | extracted, with logic |
-| iq_corners | <= 20 uA | 12.86 uA | met | startup, fast_hot | extracted, with logic |
+| iq_corners | <= 20 uA | 12.87 uA | met | startup, fast_hot | extracted, with logic |
 | startup | <= 200 us | 147.5 us | met | startup, slow_cold | extracted, with logic |
 | startup_slow_ramp | <= 200 us | 43.5 us | met | startup, slow_cold, ramp_us=1000 | extracted, with logic |
-| vref_typ | 1.188 to 1.212 V | 1.1994 V | met | startup, tt | extracted, with logic |
-| vref_corners | 1.176 to 1.224 V | 1.1941 to 1.2024 V | met | startup, every corner | extracted, with logic |
+| vref_typ | 1.188 to 1.212 V | 1.199 V | met | startup, tt | extracted, with logic |
+| vref_corners | 1.176 to 1.224 V | 1.194 to 1.202 V | met | startup, every corner | extracted, with logic |
 | hbt_vce | <= 1.2 V | 0.562 V | met | startup, slow_cold process at 3.6 V, 125 C | extracted, with logic |
 | psrr | >= 45 dB | 73.6 dB | met | psrr, tt | extracted |
 | pm | >= 55 deg | 86.4 deg | met | loop, fast_hot | extracted |
@@ -158,7 +161,7 @@ after of each power-up bench in `doc/calibration.md`.
 | logic_bench | 0 cases | 0 of 197 | met | logic, tt (fit at tt, no analog corner in the cases) | RTL in d_cosim around the model |
 | logic_reset | 0 outputs | 0 | met | logic, Icarus | RTL |
 | flow_violations | 0 | 0 | met | flow, stock OpenROAD flow | routed netlist |
-| slack_slow | >= 0 ns | 0.384 ns | met | flow, slow Liberty (1.08 V, 125 C), 5% derate | routed netlist |
+| slack_slow | >= 0 ns | 0.385 ns | met | flow, slow Liberty (1.08 V, 125 C), 5% derate | routed netlist |
 | slack_fast | >= 0 ns | 0.135 ns | met | flow, fast Liberty (1.32 V, -40 C), 5% derate | routed netlist |
 
 The project's own rows, from the design reviews:
@@ -166,27 +169,27 @@ The project's own rows, from the design reviews:
 | row | limit | value (worst) | status | run | netlist |
 |---|---|---|---|---|---|
 | cal_nominal | <= 0.5 mV | 0.050 mV | met | calnom, tt | extracted, with logic |
-| offset_residual | <= 0.35 mV | 0.262 mV | met | offset, tt, 20 samples | extracted, with logic |
-| cal_close | >= 1.1 V | 1.1090 V | met | offset, tt, 20 samples | extracted, with logic |
+| offset_residual | <= 0.35 mV | 0.241 mV | met | offset, tt, 20 samples | extracted, with logic |
+| cal_close | >= 1.1 V | 1.127 V | met | offset, tt, 20 samples | extracted, with logic |
 | cmp_decide | 1 | 1 | met | cmpdecide, every corner | extracted pair |
 | trim_step | 0.9 to 1.1 mV | 0.992 to 1.016 mV | met | trimstep, every corner at -40, 27 and 125 C | extracted pair |
-| trim_bits | <= 0.25 LSB | 0.080 LSB | met | trimstep, slow_cold at -40 C | extracted pair |
-| trim_step_flat | <= 1 % | 0.564 % | met | trimstep, fast_hot at 125 C | extracted pair |
+| trim_bits | <= 0.25 LSB | 0.080 LSB | met | trimstep, slow_cold | extracted pair |
+| trim_step_flat | <= 1 % | 0.564 % | met | trimstep, fast_hot | extracted pair |
 | trimstep_rails | <= 1 mV | 0 mV | met | trimstep, every corner | extracted pair |
 | cmpdecide_rails | <= 1 mV | 0.556 mV | met | cmpdecide, slow_cold | extracted pair |
-| trimstep_bias_runs | >= 0.5 V | 0.726 V | met | trimstep, fast_hot at 125 C | extracted pair |
+| trimstep_bias_runs | >= 0.5 V | 0.726 V | met | trimstep, fast_hot | extracted pair |
 | cmpdecide_bias_runs | >= 0.5 V | 0.725 V | met | cmpdecide, fast_hot | extracted pair |
 | ok_cycle | 0 cases | 0 | met | ctrl, no analog corner | RTL in d_cosim |
 | vref_settled | <= 0.6 mV | 1 uV | met | startup, every corner | extracted, with logic |
 | vref_settled_samples | <= 0.6 mV | 1 uV | met | offset, tt, 20 samples | extracted, with logic |
-| hbt_vce_corners | <= 1.2 V | 0.851 V | met | startup, slow_cold | extracted, with logic |
+| hbt_vce_corners | <= 1.2 V | 0.852 V | met | startup, slow_cold | extracted, with logic |
 | hbt_vce_slow_ramp | <= 1.2 V | 0.810 V | met | startup, slow_cold, ramp_us=1000 | extracted, with logic |
-| idd_peak | <= 50 uA | 48.4 uA | met | startup, slow_cold | extracted, with logic |
+| idd_peak | <= 50 uA | 49.2 uA | met | startup, slow_cold | extracted, with logic |
 | idd_peak_slow_ramp | <= 50 uA | 21.9 uA | met | startup, fast_hot, ramp_us=1000 | extracted, with logic |
 | bias_pm | >= 55 deg | 63.2 deg | met | biasloop, fast_hot | extracted |
-| vlogic_loss | <= 6 mV | 0.274 mV | met | vlloss, fast_hot | extracted, with logic |
+| vlogic_loss | <= 6 mV | 0.259 mV | met | vlloss, fast_hot | extracted, with logic |
 | vlogic_loss_lines | 0 lines | 0 | met | vlloss, every corner | extracted, with logic |
-| lu_b | 0 violations | 0 (worst 2.1 um from a tie) | met | rules, drawn core and pair | GDS |
+| lu_b | 0 violations | 0 | met | rules, drawn core and pair | GDS |
 | wide_metal_spacing | 0 violations | 0 | met | rules, drawn core and pair | GDS |
 | model_offset | <= 0.25 mV | 0.051 mV | met | model, tt, codes 16 and 49 | model against extracted pair |
 
@@ -194,20 +197,22 @@ The TC trim's rows (`doc/tctrim.md`), beyond the specification, whose rows keep 
 
 | row | limit | value (worst) | status | run | netlist |
 |---|---|---|---|---|---|
-| tc_trim_monotonic | >= 0.3 mV | 0.730 mV (tt), 0.747 mV (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
-| tc_trim_step_max | <= 1.5 mV | 1.18 mV (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
-| tc_trim_range | >= 50 mV | 55.0 mV (tt) | not measured at slow_cold, listed | tcstep, every corner | extracted |
-| tc_trim_shape | <= 5 % | 0.96 % (fast_hot) | not measured at slow_cold, listed | tcstep, every corner | extracted |
+| tc_trim_monotonic | >= 0.3 mV | 0.672 mV | met | tcstep, slow_cold | extracted |
+| tc_trim_step_max | <= 1.5 mV | 1.06 mV | met | tcstep, fast_hot | extracted |
+| tc_trim_range | >= 50 mV | 50.9 mV | met | tcstep, slow_cold | extracted |
+| tc_trim_shape | <= 5 % | 1.48 % | met | tcstep, fast_hot | extracted |
+| tc_trim_sweep_start | <= 0.1 mV | 0.0044 mV | met | tcstep, fast_hot | extracted |
 | tc_trim_monotonic_tt | >= 0.3 mV | 0.682 mV | met | tcstep, tt | extracted |
 | startup_tc_trim | <= 200 us | 147.5 us | met | startup, slow_cold, codes -63 and +63 | extracted, with logic |
-| iq_tc_trim | <= 20 uA | 12.97 uA | met | startup, fast_hot, code +63 | extracted, with logic |
-| vref_settled_tc_trim | <= 0.6 mV | 1 uV | met | startup, every corner, codes -63 and +63 | extracted, with logic |
-| trimmed_tc_corners | <= 10 ppm/C | 7.19 ppm/C | met | tc, fast_hot | extracted |
-| trimmed_tc_search | -0.75 to 0.75 mV | -0.115 mV | met | tc, fast_hot | extracted |
-| trimmed_tc | <= 25 ppm/C | 28.4 ppm/C (one sample; mean 8.7) | missed, listed | offset, tt, 20 samples | extracted, with logic |
-| model_tctrim | <= 1 mV | 0.326 mV | met | model, tt, codes -48, -16, 16 and 48 | model against extracted |
+| iq_tc_trim | <= 20 uA | 12.99 uA | met | startup, fast_hot, codes -63 and +63 | extracted, with logic |
+| vref_settled_tc_trim | <= 0.6 mV | under 1 uV | met | startup, every corner, codes -63 and +63 | extracted, with logic |
+| trimmed_tc_corners | <= 10 ppm/C | 7.51 ppm/C | met | tc, fast_hot | extracted |
+| trimmed_tc_search | -0.75 to 0.75 mV | 0.246 mV | met | tc, slow_cold | extracted |
+| trimmed_tc | <= 25 ppm/C | 27.8 ppm/C (one sample; mean 8.4) | missed, listed | offset, tt, 20 samples | extracted, with logic |
+| trimmed_tc_stretch | <= 10 ppm/C | 27.8 ppm/C (16 of 20 within) | missed (stretch, gates nothing) | offset, tt, 20 samples | extracted, with logic |
+| model_tctrim | <= 1 mV | 0.288 mV | met | model, tt, codes -48, -16, 16 and 48 | model against extracted |
 
-The figures of this table come from CI's run of commit 37829de, except tc_trim_monotonic_tt (c60367e), and trimmed_tc reads 27.8 ppm/C in the run of c60367e.
+trimmed_tc_stretch is a stretch row: signoff prints it and gates nothing on it.
 
 Five planted faults are run in CI's signoff run: the TC trim's largest group drawn one unit
 short (`tests/faults/tctrim_msb_short.patch`, by tc_trim_monotonic_tt: a least step of 0 mV at
@@ -228,13 +233,14 @@ The core's planted layout fault (`tests/faults/q8_emitter_open.patch`) is caught
 controller, placed and routed by the stock flow, has 222 cells before fill on a 113.3 x 113.3 um
 die (3,322 um2 of cells).
 
-In the 20 mismatch samples the search ends on codes 25 to 37 of 0 to 63 (mid code 32), and the
-offset at the OTA's inputs goes from a spread of 1.67 mV sigma before calibration to at most
-0.262 mV after it (bench offset, tt). The TC of calibrated mismatch samples
-(`doc/calibrated_tc.md`) misses 25 ppm/C in two of the four samples that gave a value (24.4 to
-44.9 ppm/C); the cause and the records are in `doc/failures.md`, and the case is listed in
-`signoff/pending`. The crossings record (`doc/crossings.md`) was made
-before the sixth trial and the repairs of the power-up, and has not been rerun since.
+In the 20 mismatch samples of CI's run of c60367e the offset at the OTA's inputs goes from a
+spread of 1.48 mV sigma before calibration to at most 0.241 mV after it (bench offset, tt, 10 us
+ramp); in CI's run of 14da850 the search ended on codes 25 to 37 of 0 to 63 (mid code 32).
+Calibrated but untrimmed, mismatch samples read 16.7 to 67.3 ppm/C (`doc/calibrated_tc.md`), a
+nearly PTAT error of the core's HBT mismatch that the offset null does not touch. The TC trim
+takes it out at test, and the trimmed part's row, trimmed_tc, is the one listed in
+`signoff/pending`. The crossings record (`doc/crossings.md`) was made before the sixth trial and
+the repairs of the power-up, and has not been rerun since.
 
 ## Notes
 

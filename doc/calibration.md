@@ -68,4 +68,6 @@ waiting for V_REF, vlogic sense), and has not been rerun since:
 At fast_hot ok rises near 2.3 V, so on this ramp the whole search runs while vdd climbs from
 about 2.4 to 2.7 V, before it reaches 3.0 V. The residual stays within the 1 mV of row
 offset_cal all the same. The same samples at tt on the 10 us ramp, which CI runs, end between
-0.041 and 0.705 mV.
+0.041 and 0.705 mV. The present six-trial search was seen to end one code off its best on this
+ramp at fast_hot, in a part whose offset lay near a rounding edge, which fails the 0.35 mV of
+row offset_residual.

@@ -7,7 +7,11 @@ PTAT current takes out about half of the core's curvature (exponential curvature
 A two-stage Miller OTA closes the loop. At every power-up a SystemVerilog controller nulls the
 OTA's offset by a successive-approximation search over a six-bit trim code (five 1 mV bits and
 a 0.5 mV half bit), with the OTA as the comparator, then closes the loop and holds the code. The
-offset left after calibration is within about a quarter of a millivolt.
+offset left after calibration is within about a quarter of a millivolt where the search runs at
+the final supply (bench offset, tt, 27 C, 10 us ramp); on a slow ramp the search can run before
+vdd reaches 3.0 V, and a part near a rounding edge of the search can then end one code off, as
+one did at fast_hot on the 1 ms ramp, beyond the project's 0.35 mV (row offset_residual) but
+within the specification's 1 mV.
 
 V_REF is not buffered. The benches load it with 10 pF and no DC current; an ADC or bias
 generator that draws current from it needs a buffer of its own.
@@ -65,9 +69,10 @@ hold is high from 51.5 to 123.5 us, cal from 55.5 to 115.5 us, and ready rises a
 ![power-up](plots/powerup.png)
 
 Start-up time counts from the supply reaching 3.0 V to the later of ready and V_REF's last
-entry into a band of 0.5% around its final value. It is 144.4 us at tt, 158.5 us at slow_cold
-and 140.2 us at fast_hot on the 10 us ramp. On the 1 ms ramp calibration ends before the supply
-reaches 3.0 V at tt and fast_hot (0 us), and 37.5 us after it at slow_cold.
+entry into a band of 0.5% around its final value. It is 146.4 us at tt, 147.5 us at slow_cold
+and 146.2 us at fast_hot on the 10 us ramp (row startup in Figures). On the 1 ms ramp
+calibration ends before the supply reaches 3.0 V at tt and fast_hot (0 us), and 43.5 us after it
+at slow_cold (row startup_slow_ramp). Both are from CI's run of commit c60367e.
 
 ok falling, or rst_n, clears the controller at once, even with the clock stopped: ready falls,
 the loop closes at mid code, and a whole new search runs once both are high and the clock runs.
@@ -168,9 +173,14 @@ controller (extracted core and OTA pair, with logic):
 | V_REF, range | 1.1270 to 1.2635 V | 1.1567 to 1.2098 V |
 | codes reached (of 0 to 63, mid 32) | | 25 to 37 |
 
-Run: CI's `.ci/run` on a clean clone of commit 14da850 (bench offset, tt, 20 samples, sigma over
-the samples with n - 1). "Before calibration" is the offset at mid code and V_REF with it, read in
-closed loop just before hold rises.
+Run: CI's `.ci/run` on a clean clone of commit 14da850, before the TC trim (bench offset, tt, 20
+samples, sigma over the samples with n - 1). "Before calibration" is the offset at mid code and
+V_REF with it, read in closed loop just before hold rises. CI's run of c60367e, with the TC trim
+at code 0, gives 1.48 mV sigma before calibration, at most 0.241 mV after it and 16.24 mV of
+V_REF sigma (Figures). The residual in this table is that of the 10 us ramp; on a slow ramp the
+search can run below 3.0 V and end one code off, as a part near a rounding edge did at fast_hot on
+the 1 ms ramp, beyond the project's 0.35 mV (row offset_residual) but within the specification's
+1 mV.
 
 ![offset before and after calibration](plots/offset_calibration.png)
 
@@ -335,8 +345,8 @@ These are open and listed in `signoff/pending`:
 
 | item | what is open |
 |---|---|
-| vref_sigma (stretch, out of reach) | 12.5 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of 14da850). The residual of the six-trial search, 0.14 mV sigma, gives about 2.2 mV of it, and the core's HBT mismatch the rest. |
-| trimmed_tc | one of the 20 trimmed mismatch samples reads 28.4 ppm/C against 25 ppm/C. Most of it is the OTA mirror load's share of the offset, which the power-up null cancels at 27 C only and which drifts with temperature; a load of nine times the area met the row (worst 22.8 ppm/C) but raised the power-up peak at slow_cold to 67.4 uA, and is not adopted (`doc/failures.md`) |
+| vref_sigma (stretch, out of reach) | 16.24 mV sigma after calibration against 4 mV (bench offset, tt, 20 samples, CI run of c60367e). The residual of the six-trial search, at most 0.241 mV in that run, moves V_REF by at most about 4 mV at the loop's gain of about 16 mV for each mV, so the core's HBT mismatch gives most of it. |
+| trimmed_tc | one of the 20 trimmed mismatch samples reads 27.8 ppm/C against 25 ppm/C (bench offset, tt, CI run of c60367e). Most of it is the OTA mirror load's share of the offset, which the power-up null cancels at 27 C only and which drifts with temperature; a load of nine times the area met the row (worst 22.8 ppm/C) but raised the power-up peak at slow_cold to 67.4 uA, and is not adopted (`doc/failures.md`) |
 | tcstep_transient | bench tcstep's operating points are checked against settled transients from bench startup at codes -63 and +63 (at tt within 1 uV), not in tcstep's own rig, where every transient stalled the simulator |
 
 Also a limit of the trimmed part, recorded outside CI: the offset code is searched again at every power-up: of the 20 trimmed mismatch samples, 1 powered up at -40 C and 2 at 125 C ended one code away from their 27 C code, which moves V_REF 8.4 to 8.6 mV flat off the trimmed curve (make tc-trim-record, commit 5f68750; The TC trim, section The power-up record).
