@@ -135,10 +135,15 @@ power-ups), bench tcstep 28 (127 operating points from scratch at each corner), 
 trim fault's tcstep run 9 and bench vlloss 9; the rest of signoff about 19, and the builds,
 pytest and the drawn blocks' checks about 12. Before the TC trim the pinned run of fd64d94 took
 42.3 minutes and 79.7 core-minutes. On 8 cores the runs' contention swells the user time: the
-8-core runs of 37829de and c60367e took 42.1 and 37.2 minutes and 190.9 and 192.0
-core-minutes; c60367e differs from 2c0f166 only in the TC trim's reference stack and one line of
-bench tcstep, so its pinned time is taken to be 2c0f166's, not measured. The attempts that brought it down are in `doc/failures.md` ("CI time"), and the before and
-after of each power-up bench in `doc/calibration.md`.
+8-core runs of 37829de and c60367e took 42.1 and 37.2 minutes and 190.9 and 192.0 core-minutes;
+c60367e differs from 2c0f166 only in the TC trim's reference stack and one line of bench tcstep,
+so its pinned time is taken to be 2c0f166's, not measured. The attempts that brought it down are
+in `doc/failures.md` ("CI time"), and the before and after of each power-up bench in
+`doc/calibration.md`. A clean clone of de9ea97, which changes documents only after c60367e,
+passed `.ci/run` on 8 cores in 84.8 minutes and 437.8 core-minutes (5,088 s wall, 26,132.4 s
+user, 133.8 s sys), with every figure of its signoff run equal to c60367e's
+(`tools/datasheet_table.py`); summed by bench, its runs took 2.1 to 2.5 times as long as those
+of the pinned run of 2c0f166, and the cause was not looked into; it was not timed pinned.
 
 | row | limit | value (worst) | status | run | netlist |
 |---|---|---|---|---|---|
