@@ -139,11 +139,13 @@ pytest and the drawn blocks' checks about 12. Before the TC trim the pinned run 
 c60367e differs from 2c0f166 only in the TC trim's reference stack and one line of bench tcstep,
 so its pinned time is taken to be 2c0f166's, not measured. The attempts that brought it down are
 in `doc/failures.md` ("CI time"), and the before and after of each power-up bench in
-`doc/calibration.md`. A clean clone of de9ea97, which changes documents only after c60367e,
-passed `.ci/run` on 8 cores in 84.8 minutes and 437.8 core-minutes (5,088 s wall, 26,132.4 s
-user, 133.8 s sys), with every figure of its signoff run equal to c60367e's
-(`tools/datasheet_table.py`); summed by bench, its runs took 2.1 to 2.5 times as long as those
-of the pinned run of 2c0f166, and the cause was not looked into; it was not timed pinned.
+`doc/calibration.md`. The last `.ci/run`, on a clean clone of 72532e5 (documents only after
+c60367e) with an empty HOME on 8 cores, passed in 82.3 minutes and 406.6 core-minutes (4,935 s
+wall, 24,279.1 s user, 115.3 s sys), with every figure of its signoff run equal to c60367e's
+(`tools/datasheet_table.py`); an earlier clean clone, of de9ea97, took 84.8 minutes and 437.8
+core-minutes on the same 8 cores. Summed by bench, the runs of de9ea97 took 2.1 to 2.5 times as
+long as those of the pinned run of 2c0f166; the cause was not looked into, and neither was timed
+pinned.
 
 | row | limit | value (worst) | status | run | netlist |
 |---|---|---|---|---|---|
